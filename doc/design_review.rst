@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand, and nothing was simulated in the review. A second pass over the plan and the specification found four more cases (S1 to S4), which were then run on the design as built. The table keeps each failing case, its severity, the fix (or the reason for none) and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The comparator weight g ignored the capacitance on SUM. With 2.6 pF on SUM the turn-around overshoot is 2e/beta, and at g = 1.5 about 1/wu per period is left (3 ns at 50 MHz, 4 ns at ss_cold), which alone fails the 3 ns intercept.
+     - serious
+     - g = 0.5 + 1/beta plus a share that absorbs the decision delay, set from the loaded schematic. The datasheet states the SUM load that the testbenches assume.
+     - intercept row at every corner; ``make record-sum-load`` reruns the intercept with 1, 2 and 4 pF on the SUM pin (results in the records)
+   * - R2
+     - A decision delay of 0.35 ns was out of reach (about 0.9 ns at tt and 1.4 ns at ss_cold from the kit's gate delays), and the proteretic early trip is a static shift on VO that cancels in the ratio and removes none of it.
+     - serious
+     - No intercept credit for proteresis. The path is kept short (static SEL decode in the first driver stage, POL straight into the drivers, OSC buffer off the loop) and the rest is absorbed by a larger g. The op-amp and comparator share one bias reference, so the delay and 1/wu track.
+     - comp_delay testbench at the 20 kOhm and 200 kOhm slopes; intercept row
+   * - R3
+     - A conversion run as the counter sequences it (two 0.5 ms gates) is 1.02 ms of loop and about 51 CPU-minutes per corner, more than CI's time on its own.
+     - serious
+     - The CI conversion testbench switches SEL as the counter does but counts 4 whole periods per channel after 2 settling ones. The counter-in-the-loop run belongs to the counter, which is not built yet.
+     - conversion rows at every corner; CI prints its wall time
+   * - R4
+     - The floating unselected drive pin (2 pF) follows the steps of SUM through its own resistor and adds +0.13 to +0.37 % on the 20 kOhm ratio.
+     - serious
+     - The unselected pin is parked on SUM through a small transmission gate, so its resistor carries no current.
+     - ratio rows; ``make record-equal`` converts 100 kOhm against 100 kOhm, which must read 1 within 0.05 %
+   * - R5
+     - The model formula was wrong (the C_R kick does not scale with the window, and the op-amp term lacked beta and the delay share), worth 0.5 to 0.7 % of the 1 % model row.
+     - serious
+     - T = 2 (R + Rsw) C (VH' - VL')/(VDD/2) - 4 R C_R + 4 td + (2 + 4/beta - 4g)/wu.
+     - model_period row, which belongs to the model; the model is not built yet and the row is pending
+   * - R6
+     - The stability testbench had no valid operating point, because at DC the integrating capacitor is open and the op-amp rails.
+     - serious
+     - The loop is closed for DC by a 1 GH bench inductor across the capacitor and broken at VO for AC.
+     - stability testbench (phase_margin row at every corner)
+   * - R7
+     - A shorted or very low sensor lets the switches pull SUM to a rail, and the loop toggles at 100 to 300 MHz, draws 1 to 4 mA and aliases into plausible counts with no flag.
+     - serious
+     - The counter flags a period under 8 clocks, no edge within 64 us, or an overflow, and drops EN.
+     - ``make record-faulty-sensor`` shows what the analog loop does with 0 Ohm and 5 kOhm sensors; the counter's flags belong to the counter, which is not built yet
+   * - R8
+     - A railed VO pair can lose to a disturbed SUM pair during start-up and give an early spurious edge that would satisfy the first-edge rows.
+     - minor
+     - A first edge counts only if every later period is within 2 % of the settled one. The VO pair has the larger full-scale current.
+     - startup testbench (first_edge rows); the extractor's unit tests
+   * - R9
+     - The supply budget misplaced current (resistor drive, switching, an unproven comparator current).
+     - minor
+     - Budget corrected to 365 uA; the comparator current is simulated.
+     - supply row at tt; comp_delay prints the comparator's own current

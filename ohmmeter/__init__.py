@@ -1,0 +1,1 @@
+"""Period, ratio and temperature extraction for the interval-ohmmeter front end."""

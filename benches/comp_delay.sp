@@ -1,0 +1,99 @@
+comparator delay against slope
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vmeter vdd vdd_comp 0
+ibias vdd ib 10u
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* LADDER TAPS
+vhigh vh_src 0 {0.75*vdd}
+rhigh vh_src vh 34k
+chigh vh 0 2p
+vlow vl_src 0 {0.25*vdd}
+rlow vl_src vl 34k
+clow vl 0 2p
+vmid vcm_src 0 {0.5*vdd}
+rmid vcm_src vcm 34k
+cmid vcm 0 2p
+
+* Virtual ground held at VCM
+rsum vcm_src sum 10k
+csum sum 0 1p
+
+* VO RAMPS
+* Each ramp runs from 0.1 VDD to 0.9 VDD. The slope is VDD/(2RC) with
+* C = 10 pF, so a ramp lasts 1.6 RC: 0.32 us at 20 kOhm and 3.2 us at
+* 200 kOhm. The static levels come from 20 us ramps.
+.param lo={0.1*vdd} hi={0.9*vdd}
+vramp vo_src 0 pwl(
++ 0 {lo} 1u {lo} 21u {hi} 22u {hi} 42u {lo}
++ 43u {lo} 43.32u {hi} 43.5u {hi} 43.82u {lo} 44u {lo}
++ 45u {lo} 48.2u {hi} 48.5u {hi} 51.7u {lo} 52u {lo})
+rramp vo_src vo 1k
+
+xdut vdd_comp 0 en ib vo sum vcm vh vl pol osc comparator
+
+* LOADS
+cpol pol 0 30f
+cosc osc 0 2p
+
+.control
+set num_threads=1
+tran 0.1n 52u 0 1n
+let half = v(vdd)[0]/2
+let failures = 0
+
+* STATIC TRIP LEVELS
+let trip_high = 1e9
+let trip_low = 1e9
+meas tran trip_high find v(vo) when v(pol)=$&half rise=1 from=0.5u to=22u
+meas tran trip_low find v(vo) when v(pol)=$&half fall=1 from=22u to=43u
+if trip_high > 1e8
+  let failures = failures + 1
+end
+if trip_low > 1e8
+  let failures = failures + 1
+end
+
+* CROSSINGS AND EDGES
+* The 20 kOhm window starts at 43 us and the 200 kOhm one at 45 us.
+let cross_high_20k = 1e9
+let cross_low_20k = 1e9
+let cross_high_200k = 1e9
+let cross_low_200k = 1e9
+let edge_high_20k = 1e9
+let edge_low_20k = 1e9
+let edge_high_200k = 1e9
+let edge_low_200k = 1e9
+meas tran cross_high_20k when v(vo)=$&trip_high rise=1 from=43u to=44u
+meas tran edge_high_20k when v(pol)=$&half rise=1 from=43u to=44u
+meas tran cross_low_20k when v(vo)=$&trip_low fall=1 from=43u to=44u
+meas tran edge_low_20k when v(pol)=$&half fall=1 from=43u to=44u
+meas tran cross_high_200k when v(vo)=$&trip_high rise=1 from=45u to=52u
+meas tran edge_high_200k when v(pol)=$&half rise=1 from=45u to=52u
+meas tran cross_low_200k when v(vo)=$&trip_low fall=1 from=45u to=52u
+meas tran edge_low_200k when v(pol)=$&half fall=1 from=45u to=52u
+foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k
+  if $name > 1e8
+    let failures = failures + 1
+  end
+end
+let delay_high_20k_ns = (edge_high_20k - cross_high_20k) * 1e9
+let delay_high_200k_ns = (edge_high_200k - cross_high_200k) * 1e9
+let delay_low_20k_ns = (edge_low_20k - cross_low_20k) * 1e9
+let delay_low_200k_ns = (edge_low_200k - cross_low_200k) * 1e9
+echo "delay_high_20k_ns = $&delay_high_20k_ns"
+echo "delay_high_200k_ns = $&delay_high_200k_ns"
+echo "delay_low_20k_ns = $&delay_low_20k_ns"
+echo "delay_low_200k_ns = $&delay_low_200k_ns"
+
+* SUPPLY CURRENT
+* Averaged over the 20 kOhm up and down ramps, both POL and OSC edges included
+meas tran supply_avg avg i(vmeter) from=43u to=44u
+let idd_ua = supply_avg * 1e6
+echo "idd_ua = $&idd_ua"
+echo "measure_failures = $&failures"
+.endc
+.end

@@ -4,10 +4,11 @@ PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RS ?= 60k
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff run lock records record-sum-load record-equal record-faulty-sensor record-half-step clean
+.PHONY: all venv test pytest signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch clean
 
 all: test
 
@@ -29,7 +30,7 @@ pytest: venv
 signoff: venv
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 test:
@@ -45,21 +46,30 @@ run: venv
 	$(VENV)/bin/python -m ohmmeter.run --sensor $(RS)
 
 # RECORDED RUNS
-records: record-sum-load record-equal record-faulty-sensor record-half-step
+# outside CI; their results are kept in doc/records.md
+RECORDS := records/records.toml
+OUT := build/records
+
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch
 
 record-sum-load: venv
-	for load in 1p 2p 4p; do \
-		signoff sim signoff/ohmmeter.toml intercept --corner tt --at csum=$$load || exit 1; \
-	done
+	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
 
 record-equal: venv
-	signoff sim signoff/ohmmeter.toml equal_channels --corner tt
+	signoff sim $(RECORDS) equal_channels --corner tt,ss_cold,ff_hot --at rsens=100k --out $(OUT)/equal
+
+record-shunt-mismatch: venv
+	signoff sim $(RECORDS) shunt_mismatch --corner tt --at cres_sensor=0.075p,0.125p --out $(OUT)/shunt_sensor
+	signoff sim $(RECORDS) shunt_mismatch --corner tt --at cres_reference=0.075p,0.125p --out $(OUT)/shunt_reference
 
 record-faulty-sensor: venv
-	signoff sim signoff/ohmmeter.toml faulty_sensor --corner tt
+	signoff sim $(RECORDS) faulty_sensor --corner tt --out $(OUT)/faulty_sensor
 
 record-half-step: venv
-	signoff sim signoff/ohmmeter.toml ratio20k_half_step --corner tt
+	signoff sim records/half_step.toml ratio20k --corner tt --at step_max=1n --out $(OUT)/half_step
+
+record-weight-mismatch: venv
+	signoff sim $(RECORDS) comp_weight --corner tt --samples 30 --out $(OUT)/weight
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * BENCH AROUND THE CHIP
 * pins: 2 pF each; resistors: 0.1 pF across each
-.param cpin=2p cres=0.1p
+.param cpin=2p csum=2p cres_sensor=0.1p cres_reference=0.1p
 
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
@@ -15,10 +15,10 @@ Cpin_sel SEL 0 {cpin}
 Xchip VDD VSS EN SEL DRVS DRVR SUM OSC ohmmeter
 
 Rsensor DRVS SUM {rsens}
-Csensor DRVS SUM {cres}
+Csensor DRVS SUM {cres_sensor}
 Rreference DRVR SUM {rref}
-Creference DRVR SUM {cres}
+Creference DRVR SUM {cres_reference}
 Cpin_drvs DRVS 0 {cpin}
 Cpin_drvr DRVR 0 {cpin}
-Cpin_sum SUM 0 {cpin}
+Cpin_sum SUM 0 {csum}
 Cpin_osc OSC 0 {cpin}

@@ -1,10 +1,13 @@
 integrator loop gain with the real loads, broken at VO, Middlebrook double injection
 
-* ONE OPERATING POINT
+* CHIP WITH THE LOOP BROKEN AT VO
 * The capacitor is open at DC, so a 1 GH bench inductor across it closes the loop for the
 * operating point. POL is held by a bench source so the resistor current flows as in each half
 * period; the comparator's own POL output drives a copy of the switches' input load.
-.subckt loopcase VDD VSS VCMB params: rsens=20k pol=0 ret=0 vac=0 iac=0
+.param rsens=20k pol=0 ret=0
+Vsupply VDD 0 {vdd}
+Vground VSS 0 0
+Vcm VCMB 0 {vdd/2}
 Ren VDD EN 1k
 Vsel SEL VSS 0
 Vpol pol_src VSS {pol*vdd}
@@ -15,8 +18,8 @@ Xladder VDD VSS EN VH VCM VL ladder
 Xamp VDD VSS EN IBO VCM SUM VOA opamp
 
 * break at VO
-Vinj VOL VOA dc 0 ac {vac}
-Iinj VSS VOL dc 0 ac {iac}
+Vinj VOL VOA dc 0 ac 1
+Iinj VSS VOL dc 0 ac 0
 Vload VOL VO dc 0
 
 Xcap SUM VO intcap
@@ -43,58 +46,66 @@ Cpin_drvs DRVS VSS 2p
 Cpin_drvr DRVR VSS 2p
 Cpin_sum SUM VSS 2p
 Cpin_osc OSC VSS 2p
-.ends loopcase
-
-Vsupply VDD 0 {vdd}
-Vground VSS 0 0
-Vcm VCMB 0 {vdd/2}
-
-* CASES
-* POL = 1 drives the sensor from VDD, POL = 0 from VSS
-Xv_vdd_20k VDD VSS VCMB loopcase rsens=20k pol=1 vac=1
-Xi_vdd_20k VDD VSS VCMB loopcase rsens=20k pol=1 iac=1
-Xv_vss_20k VDD VSS VCMB loopcase rsens=20k pol=0 vac=1
-Xi_vss_20k VDD VSS VCMB loopcase rsens=20k pol=0 iac=1
-Xv_vcm_20k VDD VSS VCMB loopcase rsens=20k ret=1 vac=1
-Xi_vcm_20k VDD VSS VCMB loopcase rsens=20k ret=1 iac=1
-Xv_vdd_200k VDD VSS VCMB loopcase rsens=200k pol=1 vac=1
-Xi_vdd_200k VDD VSS VCMB loopcase rsens=200k pol=1 iac=1
-Xv_vss_200k VDD VSS VCMB loopcase rsens=200k pol=0 vac=1
-Xi_vss_200k VDD VSS VCMB loopcase rsens=200k pol=0 iac=1
-Xv_vcm_200k VDD VSS VCMB loopcase rsens=200k ret=1 vac=1
-Xi_vcm_200k VDD VSS VCMB loopcase rsens=200k ret=1 iac=1
 
 .control
 set num_threads=1
-ac dec 50 10 1g
 
-* loop gain of each case, T = (Tv Ti - 1)/(Tv + Ti + 2)
-foreach case vdd_20k vss_20k vcm_20k vdd_200k vss_200k vcm_200k
-  let tv = -v(xv_{$case}.voa)/v(xv_{$case}.vol)
-  let ti = i(v.xi_{$case}.vinj)/i(v.xi_{$case}.vload)
+* CASES
+* POL = 1 drives the sensor from VDD, POL = 0 from VSS, ret = 1 returns it to VCM
+compose cases_r values 20e3 20e3 20e3 200e3 200e3 200e3
+compose cases_pol values 1 0 0 1 0 0
+compose cases_ret values 0 0 1 0 0 1
+let margins = vector(6)
+let crossovers = vector(6)
+
+* two AC runs on one operating point, voltage then current injection
+let k = 0
+while k < 6
+  let value = cases_r[k]
+  alterparam rsens = $&value
+  let value = cases_pol[k]
+  alterparam pol = $&value
+  let value = cases_ret[k]
+  alterparam ret = $&value
+  reset
+  ac dec 50 10 1g
+  set voltage_run = $curplot
+  alter @iinj[acmag] = 1
+  alter @vinj[acmag] = 0
+  ac dec 50 10 1g
+
+  * T = (Tv Ti - 1)/(Tv + Ti + 2)
+  let tv = -{$voltage_run}.voa/{$voltage_run}.vol
+  let ti = i(vinj)/i(vload)
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
-  meas ac fc_$case when loop_db=0 fall=last
-  let fcx = fc_$case
-  meas ac phase_$case find loop_deg at=$&fcx
-  let pm_$case = 180 + phase_$case
+  meas ac crossover when loop_db=0 fall=last
+  meas ac phase find loop_deg at=crossover
+  let const.margins[k] = 180 + phase
+  let const.crossovers[k] = crossover/1e6
+  setplot const
+  let k = k + 1
 end
 
-* worst case over the six
-let pm = pm_vdd_20k
-foreach case vss_20k vcm_20k vdd_200k vss_200k vcm_200k
-  if pm_$case < pm
-    let pm = pm_$case
-  end
-end
-
-foreach case vdd_20k vss_20k vcm_20k vdd_200k vss_200k vcm_200k
-  let pmx = pm_$case
-  let fcx = fc_$case/1e6
-  echo "pm_$case = $&pmx"
-  echo "crossover_mhz_$case = $&fcx"
-end
-echo "phase_margin_deg = $&pm"
+* REPORT
+let value = margins[0]
+echo "pm_vdd_20k = $&value"
+let value = margins[1]
+echo "pm_vss_20k = $&value"
+let value = margins[2]
+echo "pm_vcm_20k = $&value"
+let value = margins[3]
+echo "pm_vdd_200k = $&value"
+let value = margins[4]
+echo "pm_vss_200k = $&value"
+let value = margins[5]
+echo "pm_vcm_200k = $&value"
+let value = vecmin(crossovers)
+echo "crossover_min_mhz = $&value"
+let value = vecmax(crossovers)
+echo "crossover_max_mhz = $&value"
+let value = vecmin(margins)
+echo "phase_margin_deg = $&value"
 .endc
 .end

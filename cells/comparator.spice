@@ -15,11 +15,12 @@ XPB0 bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 XPB1 bias_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HIGH PREAMP
-* Watches VO' against VH. g = gm(XNH3)/gm(XNH1) is set by the SUM pair width
-* (XNH3, XNH4): 2.14 at W = 8 and 2.24 at W = 12 at tt.
-* VO pair, 15 uA tail, narrow for low gm/Id
-XNH1 high_a VO high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNH2 high_b VH high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Watches VO' against VH. g = gm(XNH3)/gm(XNH1) is set by the VO pair length, because
+* the SUM pair is in weak inversion and its width barely moves it. l = 1.18 gives g = 3.1
+* at tt, which centres the period intercept between ss_cold and ff_hot.
+* VO pair, 15 uA tail, narrow and long for a low gm
+XNH1 high_a VO high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNH2 high_b VH high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SUM pair, 10 uA tail, wide for weak inversion
 XNH3 high_a VCM high_tail_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNH4 high_b SUM high_tail_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -56,12 +57,11 @@ XPH10 high_d high_z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XNH14 high_d high_z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOW PREAMP
-* Watches VO' against VL, mirror image of the high preamp. g = gm(XPL3)/gm(XPL1).
-* The PMOS SUM pair is already in weak inversion, so g is set by the VO pair
-* width (XPL1, XPL2): 1.99 at W = 0.8 and 1.82 at W = 1 at tt.
+* Watches VO' against VL, mirror image of the high preamp. g = gm(XPL3)/gm(XPL1) is set
+* by the VO pair length as on the high side. l = 0.71 gives g = 2.9 at tt.
 * VO pair, 15 uA tail
-XPL1 low_a VO low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPL2 low_b VL low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPL1 low_a VO low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.71 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL2 low_b VL low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.71 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SUM pair, 10 uA tail, wide to keep its source low enough at 1.71 V
 XPL3 low_a VCM low_tail_s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPL4 low_b SUM low_tail_s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

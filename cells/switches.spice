@@ -25,32 +25,40 @@ XMSRP2 SR SELB SRM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 XMSRBN SRB SR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSRBP SRB SR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* SENSOR CHANNEL
-* High side. POL meets the select in a small NAND (about 5 fF on POL). Every stage is skewed
-* so the PMOS switch turns off faster than it turns on: fast NAND rise, fast INV1 fall, fast INV2 rise.
-XMSHA1 SHA POL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSHA2 SHA SS VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSHA3 SHA POL SHAM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSHA4 SHAM SS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSHB1 SHB SHA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSHB2 SHB SHA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMSHC1 GPS SHB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMSHC2 GPS SHB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Low side, the complement: fast NOR fall, fast INV1 rise, fast INV2 fall.
-XMSLA1 SLAM POL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSLA2 SLA SSB SLAM VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSLA3 SLA POL VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMSLA4 SLA SSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMSLB1 SLB SLA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSLB2 SLB SLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSLC1 GNS SLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSLC2 GNS SLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* POL INPUT
+* One inverter on POL for both channels, set near mid-supply so neither edge waits on the
+* slow bench ramp. It drives all eight second-stage gates.
+XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMPOLBP POLB POL VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+
+* SENSOR CHANNEL
+* High side. The predriver is sized for a fast SHB fall, which turns the rail PMOS off.
+XMSHB1 SHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSHB2 SHB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Gated final stage. The select sits at this stage so POL sees plain inverters. A 64 um
+* pull-up turns the rail PMOS off in about 50 ps, and the series 18 um NMOS on a wide static
+* footer turns it on later. The 2 um PMOS holds the gate high while deselected.
+XMSHC1 GPS SHB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMSHC2 GPS SS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSHC3 GPS SHB SHCM VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMSHC4 SHCM SS VSS VSS sky130_fd_pr__nfet_01v8 w=62 l=0.15 nf=8 ad=8.99 as=11.2375 pd=64.32 ps=80.4
+
+* Low side. The 3 um NMOS delays the low-side turn-on until the rail PMOS is off.
+XMSLB1 SLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSLB2 SLB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* NOR-type final stage with a wide static header. The parallel 24 um NMOS turns the rail NMOS
+* off ahead of the PMOS turn-on, and the 2 um NMOS holds the gate low while deselected.
+XMSLC1 SLCM SSB VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=6 ad=7.54 as=10.0533 pd=53.74 ps=71.6533
+XMSLC2 GNS SLB SLCM VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+XMSLC3 GNS SLB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMSLC4 GNS SSB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Rail switches. A plain PMOS to VDD and a plain NMOS to VSS, because the other device of a TG
-* would have no gate drive at a rail. Sized for 20 Ohm at ss_cold. l = 0.22 and 0.18 keep the
-* off leakage of the parked channel into SUM near 0.2 nA at 70 C (1.8 nA/um at l = 0.15).
-XMSH DRVS GPS VDD VDD sky130_fd_pr__pfet_01v8 w=288 l=0.22 nf=16 ad=41.76 as=46.98 pd=292.6 ps=329.2
+* would have no gate drive at a rail. 256 um PMOS for 21 Ohm and 48 um NMOS for 19 Ohm at
+* ss_cold. l = 0.22 and 0.18 keep the off leakage of the parked channel into SUM near 0.2 nA
+* at 70 C (1.8 nA/um at l = 0.15).
+XMSH DRVS GPS VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 XMSL DRVS GNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * parking TG, on while the reference is selected
@@ -59,25 +67,21 @@ XMSPP DRVS SRB SUM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=2.32 as=2.32 pd=16.
 
 * REFERENCE CHANNEL
 * mirror of the sensor channel
-XMRHA1 RHA POL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRHA2 RHA SR VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRHA3 RHA POL RHAM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRHA4 RHAM SR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRHB1 RHB RHA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRHB2 RHB RHA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRHC1 GPR RHB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMRHC2 GPR RHB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRHB1 RHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRHB2 RHB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRHC1 GPR RHB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMRHC2 GPR SR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRHC3 GPR RHB RHCM VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMRHC4 RHCM SR VSS VSS sky130_fd_pr__nfet_01v8 w=62 l=0.15 nf=8 ad=8.99 as=11.2375 pd=64.32 ps=80.4
 
-XMRLA1 RLAM POL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRLA2 RLA SRB RLAM VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRLA3 RLA POL VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMRLA4 RLA SRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMRLB1 RLB RLA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRLB2 RLB RLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRLC1 GNR RLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRLC2 GNR RLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRLB1 RLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRLB2 RLB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRLC1 RLCM SRB VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=6 ad=7.54 as=10.0533 pd=53.74 ps=71.6533
+XMRLC2 GNR RLB RLCM VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+XMRLC3 GNR RLB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMRLC4 GNR SRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMRH DRVR GPR VDD VDD sky130_fd_pr__pfet_01v8 w=288 l=0.22 nf=16 ad=41.76 as=46.98 pd=292.6 ps=329.2
+XMRH DRVR GPR VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 XMRL DRVR GNR VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 XMRPN DRVR SS SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,6 +89,7 @@ XMRPP DRVR SSB SUM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=2.32 as=2.32 pd=16.
 
 * WIRE LOADS
 Cw_pol POL VSS 5f
+Cw_polb POLB VSS 5f
 Cw_gps GPS VSS 10f
 Cw_gns GNS VSS 5f
 Cw_gpr GPR VSS 10f

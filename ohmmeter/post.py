@@ -99,6 +99,28 @@ def supply(arguments):
     print(f"idd_ua = {charge / (edges[stop] - edges[start]) * 1e6:.3f}")
 
 
+def activity(arguments):
+    vdd = supply_volts(arguments)
+    if len(arguments.files) != len(arguments.labels):
+        raise WaveformError("one label per waveform file")
+    for name, label in zip(arguments.files, arguments.labels):
+        columns = read_wrdata(run_file(arguments, name))
+        time = column(columns, "time")
+        current = -column(columns, "i(vsupply)")
+        edges = osc_edges(columns, vdd)
+        later = edges[edges > arguments.after]
+        print(f"edges_{label} = {len(later)}")
+        if len(later) >= 2:
+            gaps = np.diff(later)
+            print(f"shortest_period_{label}_ns = {gaps.min() * 1e9:.3f}")
+            print(f"median_period_{label}_ns = {np.median(gaps) * 1e9:.3f}")
+        keep = time > arguments.after
+        if keep.sum() < 2:
+            raise WaveformError(f"{name} ends before {arguments.after:g} s")
+        charge = np.trapezoid(current[keep], time[keep])
+        print(f"idd_{label}_ua = {charge / (time[keep][-1] - time[keep][0]) * 1e6:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ohmmeter.post")
     parser.add_argument("--vdd", type=float)
@@ -123,6 +145,12 @@ def main(argv=None):
     command = commands.add_parser("supply")
     command.add_argument("--file", default="supply.dat")
     command.set_defaults(action=supply)
+
+    command = commands.add_parser("activity")
+    command.add_argument("--files", nargs="+", required=True)
+    command.add_argument("--labels", nargs="+", required=True)
+    command.add_argument("--after", type=float, default=5e-6)
+    command.set_defaults(action=activity)
 
     arguments = parser.parse_args(argv)
     try:

@@ -160,3 +160,15 @@ def test_ntc_reads_25c_at_its_nominal_value():
     assert ntc.ntc_celsius(100e3) == pytest.approx(25.0)
     assert ntc.ntc_celsius(50e3) > 25.0 > ntc.ntc_celsius(200e3)
     assert ntc.sensor_ohm(0.6) == pytest.approx(60e3)
+
+
+def test_activity_counts_edges_and_current(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.arange(0, 20e-6, 1e-9)
+    osc = square(np.arange(0.1e-6, 21e-6, 0.5e-6), time)
+    write(tmp_path / "a.dat", {"time": time, "v(osc)": osc, "i(vsupply)": np.full_like(time, -1e-3)})
+    assert post.main(["--vdd", "1.8", "activity", "--files", "a.dat", "--labels", "short", "--after", "5e-6"]) == 0
+    found = figures(capsys)
+    assert found["edges_short"] == 30
+    assert found["median_period_short_ns"] == pytest.approx(500, abs=0.1)
+    assert found["idd_short_ua"] == pytest.approx(1000, rel=1e-3)

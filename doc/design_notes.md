@@ -13,7 +13,29 @@ Each note is a design failure met while building the blocks, with its cause and 
 
 - **Ladder leakage when disabled.** The minimum-length PMOS header leaked 152 nA at ff_hot. Header and footer moved to l = 0.5 um, which gives 12 pA.
 - **Rail-switch leakage into SUM.** At l = 0.15 um the rail PMOS leaks 1.8 nA/um at ff_hot, so the parked channel would have put about 0.5 uA into SUM. The PMOS is now l = 0.22 um and the NMOS l = 0.18 um, for about 80 pA.
-- **Break-before-make on the falling POL edge.** The low-side gate rose while the high-side gate was still near 0.65 V. We weakened the NMOS of the low-side first inverter to 0.42 um. A 1.5 um PMOS in the second inverter instead pushed the POL delay to 0.90 ns at tt, so it is 4 um.
+- **Break-before-make on the falling POL edge (first cut).** The low-side gate rose while the high-side gate was still near 0.65 V. We weakened the NMOS of the low-side first inverter to 0.42 um. A 1.5 um PMOS in the second inverter instead pushed the POL delay to 0.90 ns at tt, so it was 4 um. The second cut below replaced this driver.
 - **False shoot-through reading.** The overlap measure first read 92 uA. Turning off the 288 um PMOS kicks the pin about 90 mV above VDD, and the device then carries reverse current, not shoot-through. The switch_ron testbench counts each switch only while the pin is on the far side from its own rail.
 - **Bias current low.** The first bias cut gave 7.0 uA at tt. The source resistor was shortened to l = 75 um (about 17.5 kOhm) for 10.2 uA.
 - **Measures that found nothing.** A `.meas` with `cross=last` on a level that is never crossed voids the run, and string tests in ngspice control blocks do not work. The bias settle time is taken from the last sample outside the 5 % band with vector expressions only.
+
+- **POL delay of 0.68 ns.** The first cut decoded SEL into NAND and NOR gates with skewed thresholds right at POL, so on the 1 ns testbench edge the low-side turn-on waited about 0.17 ns for POL to reach 0.6 V, and the delay was 0.68 / 0.90 / 0.54 ns at tt / ss_cold / ff_hot (switch_ron). One inverter near mid-supply now takes POL for both channels, the select gates the final driver stage, and the skew comes from the series and parallel stacks there. The delay is 0.475 / 0.591 / 0.414 ns, and POL presents 27 fF instead of 17 fF.
+- **Overlap of 2.8 mA in the second cut.** After the turn-on paths were sped up, the low-side gate rose on a falling POL before the PMOS gate reached VDD - 0.4 V, because the PMOS turn-off path (2 um into a 16 um load) was slow. The final pull-up is 64 um, and the select gating moved to the final stage.
+- **More taper stages were slower.** A five-stage taper gave 0.47 ns against three stages, because each stage that sees the slow edge costs about 0.07 ns.
+- **Shorter rail PMOS leaks.** At ff_hot a rail PMOS of l = 0.18 um leaks 2.0 nA and one of l = 0.20 um 0.2 nA, against 47 pA at l = 0.22 um. It stays at l = 0.22 um and was trimmed from 288 to 256 um (20.6 Ohm at ss_cold).
+- **Corner spread of the input inverter.** Its switching point moves with the corner, so the falling edge is slowest at ss_cold and the rising edge at ff_hot, and no ratio fixes both. This is about 0.05 ns of the 0.18 ns spread and is not fixed.
+
+## Comparator
+
+- **Preamp loads left the pairs in triode.** pfet_01v8 diode loads sat about 1.35 V below VDD, which put the NMOS pairs of the VH preamp in triode with a gain near 0.3. The loads are pfet_01v8_lvt (w = 2, l = 0.35), and the VL preamp has nfet_01v8_lvt loads.
+- **A long inverter integrated the ramp.** An l = 0.5 inverter after the push-pull node (gain about 0.8) gave 3 to 9 ns of slope-dependent delay. It became a short lvt inverter whose threshold tracks the diode-connected inverter load within 20 mV over the corners, followed by minimum inverters.
+- **Trip offset from the second mirror.** Unequal drain voltages in the mirror into the push-pull node gave +85 mV of trip offset on VL and +36 mV on VH. The mirror uses normal-threshold devices so the drain voltages match, and the offset is under 10 mV at tt.
+- **Window not inverted.** The first measured decision-stage window was positive, because prot_out lagged the fast prot_in edge and the summer's input devices coupled the output swing back into prot_in. The summer's input devices now sit at the rails and are lvt, the summer is wider, and the first trigger and the third stage are long.
+- **Window lost at ss_cold.** Sharper low-side edges removed the slope dependence but made the ss_cold window positive again. A long pull-down (l = 0.5) on the last low-side inverter slows the falling prot_in edge and brings the window back to -0.037 V (comp_thresholds, ss_cold).
+- **No bin for short lvt PMOS.** A pfet_01v8_lvt at l = 0.15 gives "incomplete or empty netlist" in ngspice, because the model has no bin below l = 0.35. Every lvt PMOS is l = 0.35 or longer.
+- **Faster first inverter lost its threshold tracking.** An l = 0.15 NMOS in the first restoring inverter cut 0.3 ns, but the VO trip levels then drifted by up to 240 mV over the corners and the ss_cold window went to +0.67 V. The first inverter keeps the load's device types and similar lengths.
+- **Weaker summer lost the inverted window.** A summer a quarter as wide with stronger prot_in drivers made the window positive at tt (+0.05 to +0.35 V) and ss_cold. The window stays inverted only if the summer switches well before prot_in finishes its edge.
+
+## Loop
+
+- **Intercept of 10 ns at g = 2.** The first loop run at tt gave ratio20k +2.11 % and an intercept of +10.24 ns (intercept testbench), with the comparator weight g at 2.14 (VH preamp) and 1.99 (VL preamp). Narrower, longer VO pairs (XNH1 and XNH2 at w = 0.42, l = 1; XPL1 and XPL2 at w = 0.42, l = 0.6) raised g to 2.96 and 2.73 (comp_weight, tt), and ratio20k came to +0.36 %. The intercept moves by about -9.4 ns per unit of g at tt.
+- **Stability testbench without an operating point.** The first stability deck held twelve copies of the chip in one netlist, one for each case and injection. At ss_cold its operating point failed through gmin and source stepping and fell back to a transient operating point that ran for more than ten minutes. The deck now holds one chip and runs the cases one after another with alterparam and reset, two AC runs on each operating point, in 6 s.

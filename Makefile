@@ -1,5 +1,3 @@
-# interval-ohmmeter: benches, extractor tests and sign-off
-
 PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -8,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch clean
+.PHONY: all venv test pytest signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch record-crossings record-comp-delay clean
 
 all: test
 
@@ -50,7 +48,7 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch record-crossings record-comp-delay
 
 record-sum-load: venv
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
@@ -67,6 +65,13 @@ record-faulty-sensor: venv
 
 record-half-step: venv
 	signoff sim records/half_step.toml ratio20k --corner tt --at step_max=1n --out $(OUT)/half_step
+
+record-crossings: venv
+	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds stability ratio20k --corner ss_cold --at vdd=1.89 --out $(OUT)/slow_cold_high_supply
+	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds stability ratio20k --corner ff_hot --at vdd=1.71 --out $(OUT)/fast_hot_low_supply
+
+record-comp-delay: venv
+	signoff sim signoff/ohmmeter.toml comp_delay --corner tt,ss_cold,ff_hot --out $(OUT)/comp_delay
 
 record-weight-mismatch: venv
 	signoff sim $(RECORDS) comp_weight --corner tt --samples 30 --out $(OUT)/weight

@@ -57,3 +57,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - Budget corrected to 365 uA; the comparator current is simulated.
      - supply row at tt; comp_delay prints the comparator's own current
+   * - S1
+     - Unequal capacitance across the two external resistors scales the two periods differently. By T = 2RC - 4RC_R each period shrinks by 2 C_R/C, so 0.2 pF across the thermistor against 0.1 pF across the reference is -2.0 % of reading, and every testbench had equal shunts.
+     - serious
+     - The case holds. The datasheet limits the shunt difference to 0.025 pF (0.5 % of reading), which the error budget carries as its own line, and the layout keeps DRVS and DRVR symmetric.
+     - ``make record-shunt-mismatch`` runs ratio20k with 0.075 and 0.125 pF on either resistor, in both orders (0.5 % per 0.025 pF, in the records)
+   * - S2
+     - The stability testbench returned the resistors to VCM, so no resistor current flowed and the output stage kept its full current. In the running loop at ss_cold with 20 kOhm the second stage loses about 43 uA to the resistor.
+     - serious
+     - The stability testbench holds POL with a bench source and returns the sensor through the switches to VDD and to VSS, and to a bench VCM, at 20 and 200 kOhm, with the resistor current carried by the 1 GH inductor. It reports the lowest margin of the six cases.
+     - phase_margin row at every corner (lowest case: sensor to VSS at 20 kOhm, 80.9 deg at ff_hot)
+   * - S3
+     - Nothing showed that the decision stage keeps its inverted window. If its input swing stays inside the first trigger's thresholds, every row can still pass while the stage acts as a plain Schmitt trigger.
+     - serious
+     - The comp_thresholds testbench drives VO with slow rising and falling ramps through 1 kOhm and reads the decision stage's thresholds on its real input swing. A project row holds the window below -0.02 V at every corner.
+     - proteretic_window row (-0.039 V at ss_cold, the worst corner)
+   * - S4
+     - The intercept relies on cancelling about 30 ns through the weight g, and mismatch of the preamp tails moves g by about 2 % at 1 sigma, about 2 ns at 3 sigma, with no mismatch run of g.
+     - serious
+     - The case holds. comp_weight over 30 seeds at tt gives sigmas of 0.089 and 0.121 on g (VH and VL preamps), about 2.3 ns of intercept at 3 sigma. Turning that into an intercept at ss_cold needs the model, which is not built yet, so the case stays open.
+     - ``make record-weight-mismatch`` (in the records); listed in signoff/pending

@@ -27,7 +27,7 @@ def deck(sensor_ohm):
     body = (ROOT / "benches/conversion.sp").read_text().replace("$ROOT", str(ROOT))
     body = re.sub(r"rsens=\S+", f"rsens={sensor_ohm:g}", body, count=1)
     title, rest = body.split("\n", 1)
-    header = [f".lib {library} tt", ".temp 27", ".param vdd=1.8"]
+    header = [f".lib {library} tt", ".temp 27", ".param vdd=1.8", ".options reltol=1e-4"]
     header += [f".include {ROOT / 'cells' / leaf}.spice" for leaf in LEAVES]
     return "\n".join([title, *header, rest])
 

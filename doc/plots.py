@@ -1,0 +1,75 @@
+"""Draws the datasheet curves from the last whole signoff run.
+
+Run from the project's root after `make test`:
+    python3 doc/plots.py
+It reads build/signoff/ohmmeter/spec and writes doc/img/ratio_error.png and
+doc/img/period_residual.png, which are committed.
+"""
+
+import csv
+import pathlib
+import re
+import sys
+
+import matplotlib
+import matplotlib.ticker
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+SPEC = pathlib.Path("build/signoff/ohmmeter/spec")
+IMAGES = pathlib.Path("doc/img")
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_high_rc"]
+RATIO_ROWS = {"ratio_20k": 20, "ratio_50k": 50, "conversion": 60, "ratio_200k": 200}
+
+
+def values():
+    with open(SPEC / "values.csv") as handle:
+        return list(csv.DictReader(handle))
+
+
+def ratio_error(rows):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        points = sorted((RATIO_ROWS[row["row"]], float(row["value"]))
+                        for row in rows if row["row"] in RATIO_ROWS and row["where"] == corner)
+        axes.plot(*zip(*points), marker="o", label=corner)
+    axes.axhspan(-1.5, 1.5, color="0.92", zorder=0)
+    axes.set_xscale("log")
+    axes.set_xticks([20, 50, 100, 200], ["20", "50", "100", "200"])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("sensor (kOhm)")
+    axes.set_ylabel("ratio error (% of reading)")
+    axes.set_ylim(-2, 2)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "ratio_error.png")
+
+
+def period_residual():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        text = (SPEC / "intercept" / corner / "post.log").read_text()
+        periods = {int(k): float(v) for k, v in re.findall(r"period_(\d+)k_ns = (\S+)", text)}
+        slope = float(re.search(r"slope_ns_per_kohm = (\S+)", text).group(1))
+        resistances = sorted(periods)
+        axes.plot(resistances, [periods[r] - slope * r for r in resistances], marker="o", label=corner)
+    axes.axhspan(-3, 3, color="0.92", zorder=0)
+    axes.set_xlabel("sensor (kOhm)")
+    axes.set_ylabel("period less slope x R (ns)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "period_residual.png")
+
+
+def main():
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    ratio_error(values())
+    period_residual()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

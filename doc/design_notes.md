@@ -39,3 +39,13 @@ Each note is a design failure met while building the blocks, with its cause and 
 
 - **Intercept of 10 ns at g = 2.** The first loop run at tt gave ratio20k +2.11 % and an intercept of +10.24 ns (intercept testbench), with the comparator weight g at 2.14 (VH preamp) and 1.99 (VL preamp). Narrower, longer VO pairs (XNH1 and XNH2 at w = 0.42, l = 1; XPL1 and XPL2 at w = 0.42, l = 0.6) raised g to 2.96 and 2.73 (comp_weight, tt), and ratio20k came to +0.36 %. The intercept moves by about -9.4 ns per unit of g at tt.
 - **Stability testbench without an operating point.** The first stability deck held twelve copies of the chip in one netlist, one for each case and injection. At ss_cold its operating point failed through gmin and source stepping and fell back to a transient operating point that ran for more than ten minutes. The deck now holds one chip and runs the cases one after another with alterparam and reset, two AC runs on each operating point, in 6 s.
+
+## Intercept at ss_cold
+
+The intercept row misses at ss_cold on the schematic. Its best figure so far is +3.39 ns against the 3 ns limit, with -0.73 ns at tt and -2.88 ns at ff_hot (whole signoff run). The intercept is 4 td + (2 + 4/beta - 4g)/wu + 2 Rsw C per period, and g is set larger than the 0.5 + 1/beta that cancels the op-amp term alone, so it also absorbs the decision delay td. That only holds while td tracks 1/wu. It does not: the comparator delay from the VO crossing to POL is 2.3 ns at tt, 3.4 ns at ss_cold and 1.6 ns at ff_hot (comp_delay), while wu moves far less (56 to 63 MHz over the three corners). Four times that spread of td is about 7 ns, more than the 6 ns window. These are the three recorded attempts:
+
+1. **Weight g centred at tt.** g went from 2.14 and 1.99 to 2.96 and 2.73 (VH and VL preamps, comp_weight at tt). The intercept estimated from ratio20k came to +1.8 ns at tt, +6.2 ns at ss_cold and -0.9 ns at ff_hot.
+2. **Faster comparator.** Nine trial versions of the comparator's restoring chain, summer and prot_in drivers were run (comp_delay, comp_thresholds at every corner). The best cut the delay only from 2.26 to 2.18 ns at tt and kept the 1.7 ns spread, and the faster versions lost the inverted decision-stage window at tt or ss_cold or the VO trip tracking, so none was taken. The path is preamp 0.48 ns, first restoring inverter 0.63 ns (a linear stage with a gain near 20), two inverters 0.33 ns, prot_in driver 0.22 ns, summer 0.44 ns and POL buffer 0.16 ns at tt.
+3. **Faster switch drivers and g centred over the corners.** The switch delay came down from 0.68 / 0.90 / 0.54 ns to 0.475 / 0.591 / 0.414 ns (switch_ron), and the VO pairs were lengthened (l = 1.18 and 0.71) to g = 3.12 and 2.90 at tt, which puts ss_cold and ff_hot about equally far out. The whole signoff run gives +3.39 ns at ss_cold and -2.88 ns at ff_hot.
+
+The way out is a decision path fast enough that g can stay near 0.5 + 1/beta, so the residual no longer rides on 1/wu. The crossings of the passives against the transistors show the same weakness from the other side: with high R and C at ff_hot the op-amp's wu falls with the bias current to 28 to 36 MHz of crossover, the over-cancelling g term grows, and the intercept goes to about -7 ns.

@@ -1,0 +1,49 @@
+# interval-ohmmeter datasheet
+
+interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the ratio of two oscillator periods. The sensor and a 100 kOhm reference take turns as the timing resistor of one integrating relaxation oscillator on a 10 pF MIM capacitor, and a counter ratios the periods. The period is 2RC, 0.4 us at 20 kOhm to 4 us at 200 kOhm, and supply, capacitance and the comparator window cancel in the ratio. The figures of every specification row, and their status, are in the results table of the README. This page gives the pins, the conditions the figures hold under, and the curves.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| EN | input | 1 runs the loop, 0 stops every static current and opens every switch |
+| SEL | input | 0 selects the sensor, 1 the reference |
+| DRVS | output | drive pin of the sensor |
+| DRVR | output | drive pin of the reference resistor |
+| SUM | inout | summing node, common end of both resistors |
+| OSC | output | oscillator output, one period per oscillator period |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | 0 to 70 C |
+| sensor | 20 to 200 kOhm (about 10 to 60 C for a 100 kOhm, B = 3950 K part) |
+| reference | 100 kOhm |
+| SUM pin load | 2 pF, the value the figures assume; the intercept moves by about 1.1 ns per pF |
+| drive pin loads | 2 pF each |
+| shunt capacitance across each resistor | 0.1 pF in the figures; the two must match within 0.025 pF |
+
+The shunt capacitance across a resistor couples each drive step into SUM and shortens every half period by 2 R C_R, whatever the window. It cancels in the ratio only if both resistors carry the same shunt, and each 0.025 pF of difference costs 0.5 % of reading in either direction (recorded run in the records). The board must therefore route the sensor and the reference alike, with their pads and traces symmetric about SUM.
+
+## Block currents at tt
+
+| block | current | source |
+|---|---|---|
+| bias | 30.5 uA, outputs included | bias testbench |
+| comparator | 128 uA | comp_delay testbench |
+| whole chip, 20 kOhm selected | 381 uA | supply testbench, whole signoff run |
+
+All are from the schematic. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
+
+## Curves
+
+![Ratio error against sensor resistance](img/ratio_error.png)
+
+The ratio error over the sensor range at the three corners, from the ratio and conversion testbenches (schematic, whole signoff run). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
+
+![Period against resistance](img/period_residual.png)
+
+The period less the fitted slope times R, at the four resistances of the intercept testbench (schematic, whole signoff run). A flat line is a linear period, and its level is the intercept.

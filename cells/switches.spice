@@ -27,8 +27,8 @@ XMSRBP SRB SR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 
 * POL INPUT
-* One inverter on POL for both channels, set near mid-supply so neither edge waits on the
-* slow bench ramp. It drives all eight second-stage gates.
+* One inverter on POL for both channels, set near mid-supply so that neither edge waits on
+* the tail of a slow POL edge. It drives all eight second-stage gates.
 XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMPOLBP POLB POL VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 

@@ -74,4 +74,4 @@ The shortest testbench of each block, and ratio20k for the loop, at slow and col
 | decision-stage window | -0.188 V | -0.719 V |
 | switch on-resistance, high and low | 17.6 and 16.8 Ohm | 18.3 and 21.2 Ohm |
 
-Every block works at both crossings, and every row that these testbenches carry is met there. The crossing of the passives against the transistors (slow devices with low R and C, fast devices with high R and C) was not run, because the corners of the configuration tie the resistor and capacitor corners to the device corner.
+Every block works at both crossings, and every row that these testbenches carry is met there. The crossings of the passives against the transistors (slow devices with low R and C, fast devices with high R and C) are corners of the sign-off configuration itself, so CI runs every row there.

@@ -28,6 +28,22 @@ interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the
 
 The shunt capacitance across a resistor couples each drive step into SUM and shortens every half period by 2 R C_R, whatever the window. It cancels in the ratio only if both resistors carry the same shunt, and each 0.025 pF of difference costs 0.5 % of reading in either direction (recorded run in the records). The board must therefore route the sensor and the reference alike, with their pads and traces symmetric about SUM.
 
+## Error budget
+
+The budget is for the 20 kOhm ratio, where a fixed time per period weighs most. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed.
+
+| term | share of the 1.5 % |
+|---|---|
+| residual intercept | 0.35 % |
+| slope-dependent delay | 0.30 % |
+| channel mismatch of switches and leakage | 0.10 % |
+| shunt-capacitance difference at its 0.025 pF limit | 0.50 % |
+| simulator accuracy | 0.05 % |
+| counter quantization | 0.01 % |
+| total | 1.31 % |
+
+The residual intercept is the term the design does not hold yet: 3.39 ns at ss_cold and -6.66 ns with high R and C at ff_hot are 0.7 % and 1.5 % of reading at 20 kOhm (whole signoff run, schematic), against the 0.35 % given here.
+
 ## Block currents at tt
 
 | block | current | source |

@@ -21,7 +21,7 @@ def supply_volts(arguments):
     return float(value)
 
 
-def run_file(arguments, name):
+def run_file(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     return os.path.join(folder, name)
 
@@ -39,7 +39,7 @@ def select_edge(columns, vdd):
 
 def ratio(arguments):
     vdd = supply_volts(arguments)
-    columns = read_wrdata(run_file(arguments, arguments.file))
+    columns = read_wrdata(run_file(arguments.file))
     edges = osc_edges(columns, vdd)
     stop = column(columns, "time")[-1]
     sensor, reference = periods.channel_periods(edges, select_edge(columns, vdd), stop)
@@ -56,7 +56,7 @@ def intercept(arguments):
         raise WaveformError("one waveform file per resistance")
     found = []
     for name, resistance in zip(arguments.files, arguments.resistances):
-        columns = read_wrdata(run_file(arguments, name))
+        columns = read_wrdata(run_file(name))
         edges = osc_edges(columns, vdd)
         period = periods.whole_periods(edges, 0.0, column(columns, "time")[-1])
         found.append(period)
@@ -72,7 +72,7 @@ def intercept(arguments):
 def startup(arguments):
     vdd = supply_volts(arguments)
     for label, name in (("low", arguments.low), ("high", arguments.high)):
-        columns = read_wrdata(run_file(arguments, name))
+        columns = read_wrdata(run_file(name))
         time = column(columns, "time")
         enable = crossings(time, column(columns, "v(en)"), vdd / 2, 1)
         if len(enable) != 1:
@@ -85,7 +85,7 @@ def startup(arguments):
 
 def supply(arguments):
     vdd = supply_volts(arguments)
-    columns = read_wrdata(run_file(arguments, arguments.file))
+    columns = read_wrdata(run_file(arguments.file))
     time = column(columns, "time")
     current = -column(columns, "i(vsupply)")
     edges = osc_edges(columns, vdd)
@@ -104,7 +104,7 @@ def activity(arguments):
     if len(arguments.files) != len(arguments.labels):
         raise WaveformError("one label per waveform file")
     for name, label in zip(arguments.files, arguments.labels):
-        columns = read_wrdata(run_file(arguments, name))
+        columns = read_wrdata(run_file(name))
         time = column(columns, "time")
         current = -column(columns, "i(vsupply)")
         edges = osc_edges(columns, vdd)

@@ -8,7 +8,8 @@ import subprocess
 import sys
 
 from . import ntc, periods
-from .waveform import WaveformError, column, crossings, read_wrdata
+from .post import osc_edges, select_edge
+from .waveform import WaveformError, column, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "ladder", "switches", "opamp", "comparator", "intcap"]
@@ -49,12 +50,8 @@ def main(argv=None):
 
     try:
         columns = read_wrdata(folder / "loop.dat")
-        time = column(columns, "time")
-        edges = crossings(time, column(columns, "v(osc)"), 0.9, 1)
-        select = crossings(time, column(columns, "v(sel)"), 0.9, 1)
-        if len(select) != 1:
-            raise WaveformError("SEL must rise once")
-        sensor, reference = periods.channel_periods(edges, select[0], time[-1])
+        stop = column(columns, "time")[-1]
+        sensor, reference = periods.channel_periods(osc_edges(columns, 1.8), select_edge(columns, 1.8), stop)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -66,12 +66,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The stability testbench returned the resistors to VCM, so no resistor current flowed and the output stage kept its full current. In the running loop at ss_cold with 20 kOhm the second stage loses about 43 uA to the resistor.
      - serious
      - The stability testbench holds POL with a bench source and returns the sensor through the switches to VDD and to VSS, and to a bench VCM, at 20 and 200 kOhm, with the resistor current carried by the 1 GH inductor. It reports the lowest margin of the six cases.
-     - phase_margin row at every corner (lowest case: sensor to VSS at 20 kOhm, 80.9 deg at ff_hot)
+     - phase_margin row at every corner (whole signoff run, schematic: lowest case the sensor to VSS at 20 kOhm, 76.9 deg at ss_cold with low R and C)
    * - S3
      - Nothing showed that the decision stage keeps its inverted window. If its input swing stays inside the first trigger's thresholds, every row can still pass while the stage acts as a plain Schmitt trigger.
      - serious
      - The comp_thresholds testbench drives VO with slow rising and falling ramps through 1 kOhm and reads the decision stage's thresholds on its real input swing. A project row holds the window below -0.02 V at every corner.
-     - proteretic_window row (-0.039 V at ss_cold, the worst corner)
+     - proteretic_window row (whole signoff run, schematic: -0.039 V at ss_cold, the worst corner)
    * - S4
      - The intercept relies on cancelling about 30 ns through the weight g, and mismatch of the preamp tails moves g by about 2 % at 1 sigma, about 2 ns at 3 sigma, with no mismatch run of g.
      - serious

@@ -40,6 +40,9 @@ Each note is a design failure met while building the blocks, with its cause and 
 - **Intercept of 10 ns at g = 2.** The first loop run at tt gave ratio20k +2.11 % and an intercept of +10.24 ns (intercept testbench), with the comparator weight g at 2.14 (VH preamp) and 1.99 (VL preamp). Narrower, longer VO pairs (XNH1 and XNH2 at w = 0.42, l = 1; XPL1 and XPL2 at w = 0.42, l = 0.6) raised g to 2.96 and 2.73 (comp_weight, tt), and ratio20k came to +0.36 %. The intercept moves by about -9.4 ns per unit of g at tt.
 - **Stability testbench without an operating point.** The first stability deck held twelve copies of the chip in one netlist, one for each case and injection. At ss_cold its operating point failed through gmin and source stepping and fell back to a transient operating point that ran for more than ten minutes. The deck now holds one chip and runs the cases one after another with alterparam and reset, two AC runs on each operating point, in 6 s.
 
+- **Measures lost between analyses.** comp_weight first printed nothing, because a `.meas` result lives in the plot of its own transient and is gone once the next analysis runs. The first run's trip levels are now copied into vectors made before any analysis (the const plot), and the weight is formed from those.
+- **make run read 0.11 % off the testbench.** The one-conversion command read -0.137 % at 60 kOhm against -0.024 % from the conversion testbench, because its deck ran at ngspice's default reltol of 1e-3 while signoff applies 1e-4. The deck that `make run` writes now sets reltol = 1e-4 and reads -0.022 %.
+
 ## Intercept at ss_cold
 
 The intercept row misses at ss_cold on the schematic. Its best figure so far is +3.39 ns against the 3 ns limit, with -0.73 ns at tt and -2.88 ns at ff_hot (whole signoff run). The intercept is 4 td + (2 + 4/beta - 4g)/wu + 2 Rsw C per period, and g is set larger than the 0.5 + 1/beta that cancels the op-amp term alone, so it also absorbs the decision delay td. That only holds while td tracks 1/wu. It does not: the comparator delay from the VO crossing to POL is 2.3 ns at tt, 3.4 ns at ss_cold and 1.6 ns at ff_hot (comp_delay), while wu moves far less (56 to 63 MHz over the three corners). Four times that spread of td is about 7 ns, more than the 6 ns window. These are the three recorded attempts:

@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch record-crossings record-comp-delay clean
+.PHONY: all venv test pytest layout signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay clean
 
 all: test
 
@@ -21,11 +21,16 @@ venv: $(VENV)/.done
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# LAYOUT
+# GDS of the drawn core under build/gds, never committed
+layout: venv
+	$(VENV)/bin/python layout/core.py
+
 # TEST
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
@@ -48,33 +53,33 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-weight-mismatch record-crossings record-comp-delay
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay
 
-record-sum-load: venv
+record-sum-load: venv layout
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
 
-record-equal: venv
+record-equal: venv layout
 	signoff sim $(RECORDS) equal_channels --corner tt,ss_cold,ff_hot --at rsens=100k --out $(OUT)/equal
 
-record-shunt-mismatch: venv
+record-shunt-mismatch: venv layout
 	signoff sim $(RECORDS) shunt_mismatch --corner tt --at cres_sensor=0.075p,0.125p --out $(OUT)/shunt_sensor
 	signoff sim $(RECORDS) shunt_mismatch --corner tt --at cres_reference=0.075p,0.125p --out $(OUT)/shunt_reference
 
-record-faulty-sensor: venv
+record-faulty-sensor: venv layout
 	signoff sim $(RECORDS) faulty_sensor --corner tt --out $(OUT)/faulty_sensor
 
-record-half-step: venv
+record-half-step: venv layout
 	signoff sim records/half_step.toml ratio20k --corner tt --at step_max=1n --out $(OUT)/half_step
 
-record-crossings: venv
-	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds stability ratio20k --corner ss_cold --at vdd=1.89 --out $(OUT)/slow_cold_high_supply
-	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds stability ratio20k --corner ff_hot --at vdd=1.71 --out $(OUT)/fast_hot_low_supply
+record-crossings: venv layout
+	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds comp_kick stability ratio20k --corner ss_cold --at vdd=1.89 --out $(OUT)/slow_cold_high_supply
+	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds comp_kick stability ratio20k --corner ff_hot --at vdd=1.71 --out $(OUT)/fast_hot_low_supply
 
-record-comp-delay: venv
+record-comp-delay: venv layout
 	signoff sim signoff/ohmmeter.toml comp_delay --corner tt,ss_cold,ff_hot --out $(OUT)/comp_delay
 
-record-weight-mismatch: venv
-	signoff sim $(RECORDS) comp_weight --corner tt --samples 30 --out $(OUT)/weight
+record-intercept-mismatch: venv layout
+	signoff sim signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-comparator delay against slope
+comparator loop delay through the switches
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -6,6 +6,7 @@ vmeter vdd vdd_comp 0
 ibias vdd ib 10u
 ven en_src 0 {vdd}
 ren en_src en 1k
+vsel sel 0 0
 
 * LADDER TAPS
 vhigh vh_src 0 {0.75*vdd}
@@ -18,9 +19,19 @@ vmid vcm_src 0 {0.5*vdd}
 rmid vcm_src vcm 34k
 cmid vcm 0 2p
 
-* Virtual ground held at VCM
-rsum vcm_src sum 10k
-csum sum 0 1p
+* SENSOR PATH
+* A 20 kOhm sensor on the real switches, returned to a SUM that a 100 Ohm bench
+* impedance holds near VCM in place of the op-amp.
+rhold vcm_src sum 100
+xsw vdd 0 en sel pol sum drvs drvr switches
+rsensor drvs sum 20k
+csensor drvs sum 0.1p
+rreference drvr sum 100k
+creference drvr sum 0.1p
+cpin_drvs drvs 0 2p
+cpin_drvr drvr 0 2p
+cpin_sum sum 0 2p
+cw_pol pol 0 15f
 
 * VO RAMPS
 * Each ramp runs from 0.1 VDD to 0.9 VDD. The slope is VDD/(2RC) with
@@ -32,24 +43,22 @@ vramp vo_src 0 pwl(
 + 43u {lo} 43.32u {hi} 43.5u {hi} 43.82u {lo} 44u {lo}
 + 45u {lo} 48.2u {hi} 48.5u {hi} 51.7u {lo} 52u {lo})
 rramp vo_src vo 1k
+cvo vo 0 40f
 
 xdut vdd_comp 0 en ib vo sum vcm vh vl pol osc comparator
-
-* LOADS
-cpol pol 0 30f
 cosc osc 0 2p
 
 .control
 set num_threads=1
-tran 0.1n 52u 0 1n
-let half = v(vdd)[0]/2
+save vo sum drvs pol vmeter#branch
+tran 0.05n 52u 0 0.5n
 let failures = 0
 
 * STATIC TRIP LEVELS
 let trip_high = 1e9
 let trip_low = 1e9
-meas tran trip_high find v(vo) when v(pol)=$&half rise=1 from=0.5u to=22u
-meas tran trip_low find v(vo) when v(pol)=$&half fall=1 from=22u to=43u
+meas tran trip_high find v(vo) when v(drvs)=v(sum) rise=1 from=0.5u to=22u
+meas tran trip_low find v(vo) when v(drvs)=v(sum) fall=1 from=22u to=43u
 if trip_high > 1e8
   let failures = failures + 1
 end
@@ -57,8 +66,8 @@ if trip_low > 1e8
   let failures = failures + 1
 end
 
-* CROSSINGS AND EDGES
-* The 20 kOhm window starts at 43 us and the 200 kOhm one at 45 us.
+* CROSSINGS AND REVERSALS
+* The 20 kOhm ramps start at 43 us and the 200 kOhm ones at 45 us.
 let cross_high_20k = 1e9
 let cross_low_20k = 1e9
 let cross_high_200k = 1e9
@@ -68,13 +77,13 @@ let edge_low_20k = 1e9
 let edge_high_200k = 1e9
 let edge_low_200k = 1e9
 meas tran cross_high_20k when v(vo)=$&trip_high rise=1 from=43u to=44u
-meas tran edge_high_20k when v(pol)=$&half rise=1 from=43u to=44u
+meas tran edge_high_20k when v(drvs)=v(sum) rise=1 from=43u to=44u
 meas tran cross_low_20k when v(vo)=$&trip_low fall=1 from=43u to=44u
-meas tran edge_low_20k when v(pol)=$&half fall=1 from=43u to=44u
+meas tran edge_low_20k when v(drvs)=v(sum) fall=1 from=43u to=44u
 meas tran cross_high_200k when v(vo)=$&trip_high rise=1 from=45u to=52u
-meas tran edge_high_200k when v(pol)=$&half rise=1 from=45u to=52u
+meas tran edge_high_200k when v(drvs)=v(sum) rise=1 from=45u to=52u
 meas tran cross_low_200k when v(vo)=$&trip_low fall=1 from=45u to=52u
-meas tran edge_low_200k when v(pol)=$&half fall=1 from=45u to=52u
+meas tran edge_low_200k when v(drvs)=v(sum) fall=1 from=45u to=52u
 foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k
   if $name > 1e8
     let failures = failures + 1
@@ -89,8 +98,24 @@ echo "delay_high_200k_ns = $&delay_high_200k_ns"
 echo "delay_low_20k_ns = $&delay_low_20k_ns"
 echo "delay_low_200k_ns = $&delay_low_200k_ns"
 
+* FIXED PART
+* The delay is taken as a fixed part plus a part in proportion to R, so two
+* slopes a decade apart give td = (10 d20 - d200)/9 for each edge.
+let fixed_high_ns = (10 * delay_high_20k_ns - delay_high_200k_ns) / 9
+let fixed_low_ns = (10 * delay_low_20k_ns - delay_low_200k_ns) / 9
+let loop_delay_ns = fixed_high_ns
+if fixed_low_ns > fixed_high_ns
+  let loop_delay_ns = fixed_low_ns
+end
+if failures > 0
+  let loop_delay_ns = 1e9
+end
+echo "fixed_high_ns = $&fixed_high_ns"
+echo "fixed_low_ns = $&fixed_low_ns"
+echo "loop_delay_ns = $&loop_delay_ns"
+
 * SUPPLY CURRENT
-* Averaged over the 20 kOhm up and down ramps, both POL and OSC edges included
+* comparator alone, over the 20 kOhm up and down ramps with both edges
 meas tran supply_avg avg i(vmeter) from=43u to=44u
 let idd_ua = supply_avg * 1e6
 echo "idd_ua = $&idd_ua"

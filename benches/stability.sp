@@ -47,6 +47,10 @@ Cpin_drvr DRVR VSS 2p
 Cpin_sum SUM VSS 2p
 Cpin_osc OSC VSS 2p
 
+* The comparator is bistable, and at ss_cold with low R and C the operating point failed
+* through gmin and source stepping without a hint.
+.nodeset v(VO)={vdd/2} v(SUM)={vdd/2} v(POLC)=0
+
 .control
 set num_threads=1
 
@@ -57,6 +61,7 @@ compose cases_pol values 1 0 0 1 0 0
 compose cases_ret values 0 0 1 0 0 1
 let margins = vector(6)
 let crossovers = vector(6)
+let moduli = vector(6)
 
 * two AC runs on one operating point, voltage then current injection
 let k = 0
@@ -83,6 +88,8 @@ while k < 6
   meas ac crossover when loop_db=0 fall=last
   meas ac phase find loop_deg at=crossover
   let const.margins[k] = 180 + phase
+  let distance = mag(1 + loop)
+  let const.moduli[k] = vecmin(distance)
   let const.crossovers[k] = crossover/1e6
   setplot const
   let k = k + 1
@@ -107,5 +114,7 @@ let value = vecmax(crossovers)
 echo "crossover_max_mhz = $&value"
 let value = vecmin(margins)
 echo "phase_margin_deg = $&value"
+let value = vecmin(moduli)
+echo "modulus_margin = $&value"
 .endc
 .end

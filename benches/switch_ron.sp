@@ -1,4 +1,4 @@
-switch on-resistance, POL delay, overlap and parking
+switch on-resistance, current reversal, rail-device overlap and parking
 
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
@@ -23,15 +23,25 @@ cpr drvr 0 2p
 
 xdut vdd 0 en sel pol sum drvs drvr switches
 
+* THRESHOLD REPLICAS
+* One finger of each rail device, diode-connected at 0.1 uA per square, gives the threshold
+* that the rail gates are held against at this corner.
+ivtn vdd vtn 6.667u
+xmvtn vtn vtn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=7.56 as=7.56 pd=25.26 ps=25.26
+ivtp vtp 0 7.273u
+xmvtp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=10.08 as=10.08 pd=33.26 ps=33.26
+
 .control
 set num_threads=1
-save v(pol) v(sum) v(drvs) v(drvr) v(vdd)
-+ @m.xdut.xmsh.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmsl.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xmrh.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmrl.msky130_fd_pr__nfet_01v8[id]
+save v(pol) v(sum) v(drvs) v(drvr) v(vdd) v(vtn) v(vtp)
++ v(xdut.gps) v(xdut.gns) v(xdut.gpr) v(xdut.gnr)
 tran 10p 2000n 0 20p
 
 meas tran vsup avg v(vdd) from=50n to=90n
+meas tran vtn avg v(vtn) from=50n to=90n
+meas tran vtp_gate avg v(vtp) from=50n to=90n
 let half = vsup/2
+let vtp = vsup - vtp_gate
 
 * on-resistance from the settled drop and the resistor current
 meas tran vsh avg v(drvs) from=280n to=295n
@@ -55,34 +65,58 @@ if ron_rl > ron_low_ohm
   let ron_low_ohm = ron_rl
 end
 
-* POL delay to the drive pin, both edges of both channels
-meas tran dsr trig v(pol) val=$&half rise=1 targ v(drvs) val=$&half rise=1
-meas tran dsf trig v(pol) val=$&half fall=1 targ v(drvs) val=$&half fall=1
-meas tran drr trig v(pol) val=$&half rise=1 td=1200n targ v(drvr) val=$&half rise=1 td=1200n
-meas tran drf trig v(pol) val=$&half fall=1 td=1200n targ v(drvr) val=$&half fall=1 td=1200n
-let delay_pol_ns = dsr*1e9
-if dsf*1e9 > delay_pol_ns
-  let delay_pol_ns = dsf*1e9
+* current reversal
+* The resistor current reverses when the drive pin crosses SUM, so each delay runs from the POL
+* half-supply crossing to that point, both edges of both channels.
+meas tran pol_sr when v(pol)=$&half rise=1
+meas tran pol_sf when v(pol)=$&half fall=1
+meas tran pol_rr when v(pol)=$&half rise=1 td=1200n
+meas tran pol_rf when v(pol)=$&half fall=1 td=1200n
+meas tran pin_sr when v(drvs)=v(sum) rise=1
+meas tran pin_sf when v(drvs)=v(sum) fall=1
+meas tran pin_rr when v(drvr)=v(sum) rise=1 td=1200n
+meas tran pin_rf when v(drvr)=v(sum) fall=1 td=1200n
+let reversal_sensor_rise_ns = (pin_sr - pol_sr)*1e9
+let reversal_sensor_fall_ns = (pin_sf - pol_sf)*1e9
+let reversal_reference_rise_ns = (pin_rr - pol_rr)*1e9
+let reversal_reference_fall_ns = (pin_rf - pol_rf)*1e9
+let reversal_ns = reversal_sensor_rise_ns
+if reversal_sensor_fall_ns > reversal_ns
+  let reversal_ns = reversal_sensor_fall_ns
 end
-if drr*1e9 > delay_pol_ns
-  let delay_pol_ns = drr*1e9
+if reversal_reference_rise_ns > reversal_ns
+  let reversal_ns = reversal_reference_rise_ns
 end
-if drf*1e9 > delay_pol_ns
-  let delay_pol_ns = drf*1e9
+if reversal_reference_fall_ns > reversal_ns
+  let reversal_ns = reversal_reference_fall_ns
 end
 
-* shoot-through
-* A rail switch counts only while it conducts toward the other rail: the PMOS while the pin is
-* below VDD, the NMOS while it is above VSS. Channel charge kicks the pin past a rail at each edge.
-let ids_high = abs(@m.xdut.xmsh.msky130_fd_pr__pfet_01v8[id])*(v(drvs) lt v(vdd))
-let ids_low = abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8[id])*(v(drvs) gt 0)
-let idr_high = abs(@m.xdut.xmrh.msky130_fd_pr__pfet_01v8[id])*(v(drvr) lt v(vdd))
-let idr_low = abs(@m.xdut.xmrl.msky130_fd_pr__nfet_01v8[id])*(v(drvr) gt 0)
-let both_s = ids_high*(ids_high lt ids_low) + ids_low*(ids_low le ids_high)
-let both_r = idr_high*(idr_high lt idr_low) + idr_low*(idr_low le idr_high)
-let overlap_ua = vecmax(both_s)*1e6
-if vecmax(both_r)*1e6 > overlap_ua
-  let overlap_ua = vecmax(both_r)*1e6
+* rail-device overlap
+* Each edge's overlap is the time from the new rail device's gate passing its threshold to the
+* old one's passing its own, so it is positive while both conduct (make-before-break) and
+* negative for a dead time.
+let pmos_on = vsup - vtp
+meas tran p_on_sr when v(xdut.gps)=$&pmos_on fall=1
+meas tran n_off_sr when v(xdut.gns)=$&vtn fall=1
+meas tran n_on_sf when v(xdut.gns)=$&vtn rise=1 td=250n
+meas tran p_off_sf when v(xdut.gps)=$&pmos_on rise=1 td=250n
+meas tran p_on_rr when v(xdut.gpr)=$&pmos_on fall=1 td=1200n
+meas tran n_off_rr when v(xdut.gnr)=$&vtn fall=1 td=1200n
+meas tran n_on_rf when v(xdut.gnr)=$&vtn rise=1 td=1400n
+meas tran p_off_rf when v(xdut.gpr)=$&pmos_on rise=1 td=1400n
+let overlap_sensor_rise_ps = (n_off_sr - p_on_sr)*1e12
+let overlap_sensor_fall_ps = (p_off_sf - n_on_sf)*1e12
+let overlap_reference_rise_ps = (n_off_rr - p_on_rr)*1e12
+let overlap_reference_fall_ps = (p_off_rf - n_on_rf)*1e12
+let overlap_ps = overlap_sensor_rise_ps
+if overlap_sensor_fall_ps > overlap_ps
+  let overlap_ps = overlap_sensor_fall_ps
+end
+if overlap_reference_rise_ps > overlap_ps
+  let overlap_ps = overlap_reference_rise_ps
+end
+if overlap_reference_fall_ps > overlap_ps
+  let overlap_ps = overlap_reference_fall_ps
 end
 
 * parked pin against SUM
@@ -97,8 +131,18 @@ end
 
 echo "ron_high_ohm = $&ron_high_ohm"
 echo "ron_low_ohm = $&ron_low_ohm"
-echo "delay_pol_ns = $&delay_pol_ns"
-echo "overlap_ua = $&overlap_ua"
+echo "reversal_sensor_rise_ns = $&reversal_sensor_rise_ns"
+echo "reversal_sensor_fall_ns = $&reversal_sensor_fall_ns"
+echo "reversal_reference_rise_ns = $&reversal_reference_rise_ns"
+echo "reversal_reference_fall_ns = $&reversal_reference_fall_ns"
+echo "reversal_ns = $&reversal_ns"
+echo "vtn_v = $&vtn"
+echo "vtp_v = $&vtp"
+echo "overlap_sensor_rise_ps = $&overlap_sensor_rise_ps"
+echo "overlap_sensor_fall_ps = $&overlap_sensor_fall_ps"
+echo "overlap_reference_rise_ps = $&overlap_reference_rise_ps"
+echo "overlap_reference_fall_ps = $&overlap_reference_fall_ps"
+echo "overlap_ps = $&overlap_ps"
 echo "park_mv = $&park_mv"
 .endc
 .end

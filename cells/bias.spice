@@ -8,13 +8,15 @@ XMOFFP PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd
 XMOFFN NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BETA MULTIPLIER
-* 5 uA per branch, K = 4, moderate inversion so gm tracks 1/RS
+* 5 uA per branch, K = 4. The source resistor is an NMOS in triode with its gate on EN,
+* so the reference and the op-amp's gm follow the transistor corner instead of the poly
+* corner, as the loop delay does. l = 1.7 puts the outputs at 10 uA at tt.
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2A PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2B PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2C PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2D PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=75
+XRS NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS mirror units, 5 uA each, long for output resistance
 XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -27,39 +27,43 @@ XMSRBP SRB SR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 
 * POL INPUT
-* One inverter on POL for both channels, set near mid-supply so that neither edge waits on
-* the tail of a slow POL edge. It drives all eight second-stage gates.
-XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* One inverter on POL for both channels. Its NMOS is lvt, which keeps POL at about 27 fF.
+XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 nf=2 ad=0.5438 as=1.0875 pd=4.33 ps=8.66
 XMPOLBP POLB POL VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * SENSOR CHANNEL
-* High side. The predriver is sized for a fast SHB fall, which turns the rail PMOS off.
-XMSHB1 SHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSHB2 SHB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Gated final stage. The select sits at this stage so POL sees plain inverters. A 64 um
-* pull-up turns the rail PMOS off in about 50 ps, and the series 18 um NMOS on a wide static
-* footer turns it on later. The 2 um PMOS holds the gate high while deselected.
-XMSHC1 GPS SHB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* High side. Every NMOS of the drivers is lvt, for more drive on the same gate capacitance. The
+* predriver is small because POLB carries the predrivers of both channels.
+XMSHB1 SHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMSHB2 SHB POLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* Gated final stage. The select sits at this stage so POL sees plain inverters. The 34 um pull-up
+* turns the rail PMOS off, the 18 um NMOS on a static 64 um footer turns it on, and the 2 um PMOS
+* holds the gate high while deselected.
+XMSHC1 GPS SHB VDD VDD sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
 XMSHC2 GPS SS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSHC3 GPS SHB SHCM VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMSHC4 SHCM SS VSS VSS sky130_fd_pr__nfet_01v8 w=62 l=0.15 nf=8 ad=8.99 as=11.2375 pd=64.32 ps=80.4
+XMSHC3 GPS SHB SHCM VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMSHC4 SHCM SS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* Low side. The 3 um NMOS delays the low-side turn-on until the rail PMOS is off.
-XMSLB1 SLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSLB2 SLB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* NOR-type final stage with a wide static header. The parallel 24 um NMOS turns the rail NMOS
-* off ahead of the PMOS turn-on, and the 2 um NMOS holds the gate low while deselected.
-XMSLC1 SLCM SSB VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=6 ad=7.54 as=10.0533 pd=53.74 ps=71.6533
-XMSLC2 GNS SLB SLCM VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-XMSLC3 GNS SLB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMSLC4 GNS SSB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low side. The drive pin may make before it breaks, because it passes VCM and the resistor current
+* is unharmed, so no side is slowed to wait for the other. The 4.5 um pull-up turns the rail NMOS
+* off late on purpose, because the rail PMOS overpowers it meanwhile and a lighter POLB is worth more.
+XMSLB1 SLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMSLB2 SLB POLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* NOR-type final stage with a static 64 um header. The 48 um series PMOS turns the rail NMOS on,
+* the 17 um NMOS turns it off, and the 2 um NMOS holds the gate low while deselected.
+XMSLC1 SLCM SSB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMSLC2 GNS SLB SLCM VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+XMSLC3 GNS SLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+XMSLC4 GNS SSB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Rail switches. A plain PMOS to VDD and a plain NMOS to VSS, because the other device of a TG
-* would have no gate drive at a rail. 256 um PMOS for 21 Ohm and 48 um NMOS for 19 Ohm at
-* ss_cold. l = 0.22 and 0.18 keep the off leakage of the parked channel into SUM near 0.2 nA
-* at 70 C (1.8 nA/um at l = 0.15).
-XMSH DRVS GPS VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
-XMSL DRVS GNS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* would have no gate drive at a rail. 256 um PMOS for 21 Ohm at ss_cold, and 56 um NMOS for 16 Ohm,
+* which leaves room for the contact resistance that the capacitance-only netlist does not show.
+* l = 0.22 and 0.18 keep the off leakage of the parked channel into SUM near 0.2 nA at 70 C
+* (1.8 nA/um at l = 0.15). Their source and drain stripes are 0.63 um wide for two contact columns,
+* which halves the contact resistance (185 Ohm per cut on n-diffusion, 585 on p).
+XMSH DRVS GPS VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=80.64 as=90.72 pd=266.08 ps=299.34
+XMSL DRVS GNS VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.18 nf=5 ad=21.17 as=21.17 pd=70.98 ps=70.98
 
 * parking TG, on while the reference is selected
 XMSPN DRVS SR SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,34 +71,24 @@ XMSPP DRVS SRB SUM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=2.32 as=2.32 pd=16.
 
 * REFERENCE CHANNEL
 * mirror of the sensor channel
-XMRHB1 RHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRHB2 RHB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRHC1 GPR RHB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMRHB1 RHB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMRHB2 RHB POLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMRHC1 GPR RHB VDD VDD sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=4 ad=4.93 as=7.395 pd=35.16 ps=52.74
 XMRHC2 GPR SR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRHC3 GPR RHB RHCM VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMRHC4 RHCM SR VSS VSS sky130_fd_pr__nfet_01v8 w=62 l=0.15 nf=8 ad=8.99 as=11.2375 pd=64.32 ps=80.4
+XMRHC3 GPR RHB RHCM VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMRHC4 RHCM SR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-XMRLB1 RLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRLB2 RLB POLB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRLC1 RLCM SRB VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=6 ad=7.54 as=10.0533 pd=53.74 ps=71.6533
-XMRLC2 GNR RLB RLCM VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-XMRLC3 GNR RLB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMRLC4 GNR SRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRLB1 RLB POLB VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMRLB2 RLB POLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMRLC1 RLCM SRB VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMRLC2 GNR RLB RLCM VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+XMRLC3 GNR RLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 nf=2 ad=2.465 as=4.93 pd=17.58 ps=35.16
+XMRLC4 GNR SRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMRH DRVR GPR VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
-XMRL DRVR GNR VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMRH DRVR GPR VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=0.22 nf=16 ad=80.64 as=90.72 pd=266.08 ps=299.34
+XMRL DRVR GNR VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.18 nf=5 ad=21.17 as=21.17 pd=70.98 ps=70.98
 
 XMRPN DRVR SS SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRPP DRVR SSB SUM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE LOADS
-Cw_pol POL VSS 5f
-Cw_polb POLB VSS 5f
-Cw_gps GPS VSS 10f
-Cw_gns GNS VSS 5f
-Cw_gpr GPR VSS 10f
-Cw_gnr GNR VSS 5f
-Cw_drvs DRVS VSS 10f
-Cw_drvr DRVR VSS 10f
-Cw_sum SUM VSS 5f
 .ends switches

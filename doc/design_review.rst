@@ -77,3 +77,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The case holds. comp_weight over 30 seeds at tt gives sigmas of 0.089 and 0.121 on g (VH and VL preamps), about 2.3 ns of intercept at 3 sigma. Turning that into an intercept at ss_cold needs the model, which is not built yet, so the case stays open.
      - ``make record-weight-mismatch`` (in the records); listed in signoff/pending
+
+Review of the revised comparator and budget
+-------------------------------------------
+
+After the first circuit the Loop and Error budget sections of the plan were revised (a decision stage acting on the preamp output, g as a count ratio of identical units, a loop-delay budget) and reviewed once more by one reviewer who had the specification, the plan and the first circuit's measured figures. That review too was by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - g of about 2 from identical units gives the SUM pair about twice the VO pair's full-scale current. The 60 mV SUM spike at a 20 kOhm reversal, with the units in weak inversion, steers enough SUM units to flip the new preamp back, so POL re-trips at every reversal and the counter sees extra edges.
+     - serious
+     - The case holds. Each preamp has a clamp pair on VO alone, a 4-unit tail that feeds the side holding the present state while VO is on the far side of VCM and dumps into a rail 0.3 V past VCM, so it carries no weight at the trip.
+     - comp_kick testbench and the comparator_kick row (a 100 mV SUM step with VO 0.9 V from the level never flips a preamp) at every corner; the single_edge_20k row counts every settled period of the 20 kOhm loop that strays more than 10 % from the median
+   * - D2
+     - A preamp gain of 10 with time constants under 0.15 ns needs about 820 uA for two preamps. Inside 180 uA a single-pole preamp lags the ramp by about 0.83 ns, more than the whole loop-delay budget.
+     - serious
+     - Not met. Every version with the decision stage on the preamp output was slower than 6 ns at the 20 kOhm slope, because the VO pair carries only a quarter to a third of the preamp current when g is a count ratio of 2 to 3 (design notes). The first circuit's restoring chain stays behind the new preamps, and the proteretic stage keeps its inverted window on that chain.
+     - comp_delay prints the fixed part of the loop delay at every corner; proteretic_window row at every corner
+   * - D3
+     - The residual table assumed one beta. The kit's MIM corners move 1/beta between 1.42 and 1.53, and with 25 Ohm switches and 0.1 to 0.2 pF of extracted SUM wiring the intercept at ss_cold with low R and C reaches 3.05 to 3.15 ns.
+     - serious
+     - Not met at the crossings. The bias of the op-amp and comparator now follows the transistor corner (beta multiplier with a triode NMOS), which removed the poly part of the spread, but the MIM corner still moves wu by 11 %, and with d near 1 that leaves the two crossings about 11 ns apart (design notes, five attempts).
+     - intercept row at all five corners, with the op-amp, intcap and switches extracted
+   * - D4
+     - A count ratio is not the gm ratio. With a shared well the VH preamp's pairs see different body effect, and a weak-inversion VO pair compresses at its trip input, which raises g at 20 kOhm but not at 100 kOhm.
+     - minor
+     - Units at about 0.16 V of overdrive and 2.5 uA, each PMOS pair in its own well on its common source, counts set from comp_weight. The mismatch of g is not held, because the restoring chain's threshold mismatch moves the VO pair off balance at the trip.
+     - comp_weight at every corner; weight_mismatch_high and weight_mismatch_low rows over 30 seeds at tt and ss_cold; ratio rows
+   * - D5
+     - A loop delay of 0.5 ns at tt is below the kit's gate speed. With FO4 near 92 ps, a 3.3 FO4 taper into the rail PMOS and a break-before-make dead time, the path comes to 0.63 to 0.72 ns at tt and 0.8 to 0.9 ns at ss_cold.
+     - serious
+     - The switch drivers make before they break and come to 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot (switch_ron, extracted). The comparator's restoring chain keeps the whole loop delay near 2.1 / 3.1 / 1.5 ns, outside the budget.
+     - comp_delay through the real switches into a resistor at every corner; switch_ron prints the POL delay to the current reversal

@@ -27,6 +27,20 @@ def channel_periods(edges, select_edge, stop):
     return sensor, reference
 
 
+def odd_periods(edges, start, stop, settle=SETTLE_PERIODS, tolerance=0.1):
+    """Periods after settling in [start, stop) that stray from the median by more than tolerance.
+
+    A spurious comparator edge splits a period in two, and a missed one joins two, so either
+    shows here while the mean over whole periods can still look right.
+    """
+    inside = edges[(edges >= start) & (edges < stop)][settle:]
+    if len(inside) < 3:
+        raise WaveformError(f"{len(inside)} edges after settling, 3 needed to judge periods")
+    periods = np.diff(inside)
+    median = np.median(periods)
+    return int(np.count_nonzero(np.abs(periods / median - 1.0) > tolerance))
+
+
 def ratio_error_pct(sensor_period, reference_period, sensor_ohm, reference_ohm):
     """Error of the period ratio against the resistor ratio, in percent of reading."""
     if sensor_period <= 0 or reference_period <= 0:

@@ -42,12 +42,15 @@ def ratio(arguments):
     columns = read_wrdata(run_file(arguments.file))
     edges = osc_edges(columns, vdd)
     stop = column(columns, "time")[-1]
-    sensor, reference = periods.channel_periods(edges, select_edge(columns, vdd), stop)
+    select = select_edge(columns, vdd)
+    sensor, reference = periods.channel_periods(edges, select, stop)
     error = periods.ratio_error_pct(sensor, reference, arguments.sensor, arguments.reference)
+    odd = periods.odd_periods(edges, 0.0, select) + periods.odd_periods(edges, select, stop)
     print(f"sensor_period_ns = {sensor * 1e9:.4f}")
     print(f"reference_period_ns = {reference * 1e9:.4f}")
     print(f"ratio = {sensor / reference:.6f}")
     print(f"error_pct = {error:.4f}")
+    print(f"odd_periods = {odd}")
 
 
 def intercept(arguments):

@@ -74,6 +74,35 @@ def test_settling_periods_are_skipped():
     assert periods.whole_periods(edges, 0.0, 100.0, settle=0, count=2) == pytest.approx(0.75)
 
 
+def test_odd_periods_count_a_spurious_and_a_missed_edge():
+    clean = np.arange(0.0, 20.0, 1.0)
+    assert periods.odd_periods(clean, 0.0, 100.0) == 0
+    spurious = np.sort(np.r_[clean, 10.3])
+    assert periods.odd_periods(spurious, 0.0, 100.0) == 2
+    missed = np.delete(clean, 10)
+    assert periods.odd_periods(missed, 0.0, 100.0) == 1
+    assert periods.odd_periods(np.r_[0.0, 0.3, clean[1:]], 0.0, 100.0) == 0
+
+
+def test_odd_periods_need_edges():
+    with pytest.raises(WaveformError):
+        periods.odd_periods(np.arange(4.0), 0.0, 100.0)
+
+
+def test_ratio_reports_a_spurious_edge(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = tmp_path / "loop.dat"
+    loop_file(path, 0.4e-6, 2.0e-6)
+    assert post.main(["--vdd", "1.8", "ratio", "--sensor", "20e3"]) == 0
+    assert figures(capsys)["odd_periods"] == 0
+    time = np.arange(0, 60e-6, 1e-9)
+    rising = np.r_[np.arange(1e-6, 30e-6, 0.4e-6), 20.1e-6, np.arange(30.3e-6, 60e-6, 2.0e-6)]
+    osc = square(np.r_[np.sort(rising), 60e-6], time, duty=0.1)
+    write(path, {"time": time, "v(osc)": osc, "v(sel)": np.where(time >= 30e-6, VDD, 0.0)})
+    assert post.main(["--vdd", "1.8", "ratio", "--sensor", "20e3"]) == 0
+    assert figures(capsys)["odd_periods"] == 2
+
+
 def test_too_few_edges_fail():
     with pytest.raises(WaveformError):
         periods.whole_periods(np.arange(6.0), 0.0, 100.0)

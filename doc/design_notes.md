@@ -23,6 +23,9 @@ Each note is a design failure met while building the blocks, with its cause and 
 - **More taper stages were slower.** A five-stage taper gave 0.47 ns against three stages, because each stage that sees the slow edge costs about 0.07 ns.
 - **Shorter rail PMOS leaks.** At ff_hot a rail PMOS of l = 0.18 um leaks 2.0 nA and one of l = 0.20 um 0.2 nA, against 47 pA at l = 0.22 um. It stays at l = 0.22 um and was trimmed from 288 to 256 um (20.6 Ohm at ss_cold).
 - **Corner spread of the input inverter.** Its switching point moves with the corner, so the falling edge is slowest at ss_cold and the rising edge at ff_hot, and no ratio fixes both. This is about 0.05 ns of the 0.18 ns spread and is not fixed.
+- **Dead time in the delay (third cut).** Once the switch_ron testbench timed each rail gate against its threshold (a replica of one finger at 0.1 uA a square), the second-cut drivers showed a dead time of 51 / 67 / 40 ps on the rising edge at tt / ss_cold / ff_hot, and that dead time counts in full in the loop delay. The drivers now make before they break by 75 to 107 ps on every edge, which costs 0.08 to 0.32 pC of rail-to-rail charge per edge and leaves the resistor current whole, because the pin passes VCM. The delay from POL to the current reversal fell from 0.537 / 0.665 / 0.464 ns to 0.413 / 0.531 / 0.346 ns (extracted layout, capacitance only). Every driver NMOS is now lvt, so that one LVTN sheet covers them.
+- **Larger turn-on devices were slower.** Doubling the turn-on devices for the make-before-break gave 521 ps against 531 ps with the predrivers slower, because their load landed on POLB, the bottleneck. Smaller predrivers and a rebalanced taper did better, and a bounded search of about 120 runs at tt and ss_cold was flat between 405 and 430 ps at tt.
+- **Rail NMOS widened.** It went from 48 to 56 um, five fingers at l = 0.18, for margin against contact resistance (below). The drivers were resized with it, so it costs no delay. The parked channel's leakage at ff_hot rises from 158 to 184 pA and the parking error stays at or under 0.02 mV.
 
 ## Comparator
 
@@ -52,3 +55,55 @@ The intercept row misses at ss_cold on the schematic. Its best figure so far is 
 3. **Faster switch drivers and g centred over the corners.** The switch delay came down from 0.68 / 0.90 / 0.54 ns to 0.475 / 0.591 / 0.414 ns (switch_ron), and the VO pairs were lengthened (l = 1.18 and 0.71) to g = 3.12 and 2.90 at tt, which puts ss_cold and ff_hot about equally far out. The whole signoff run gives +3.39 ns at ss_cold and -2.88 ns at ff_hot.
 
 The way out is a decision path fast enough that g can stay near 0.5 + 1/beta, so the residual no longer rides on 1/wu. The crossings of the passives against the transistors show the same weakness from the other side: with high R and C at ff_hot the op-amp's wu falls with the bias current to 28 to 36 MHz of crossover, the over-cancelling g term grows, and the intercept goes to about -7 ns.
+
+## Ringing on SUM after a reversal
+
+At tt with 20 kOhm, SUM jumps by about 45 mV within 0.5 ns of each reversal, dips below its settled error at 3.5 ns and overshoots again at 6.5 ns, and is settled within 10 ns. We ran the loop three more ways at tt (a 20 kOhm loop deck outside CI, 3.5 to 5 us):
+- With the comparator's SUM input fed from a buffered copy of SUM, so its kickback cannot reach the pin, the waveform did not change. The comparator is not the cause.
+- With the resistor shunt capacitance cut from 0.1 pF to 1 fF, the jump is gone and only a 25 mV bump from the current step is left. The jump is the drive-pin step coupled through the resistor's shunt capacitance, which the error budget already carries as the 4 R C_R term.
+- With the op-amp's nulling resistor cut from 4.3 to 1.6 kOhm, the ringing is gone and SUM decays monotonically with a 2.5 ns time constant.
+
+The ringing is therefore the integrator loop itself. Its phase margin is 77 to 84 deg at the first crossover (stability testbench), but the nulling resistor's zero sits near that crossover, so the loop gain falls only about 4 dB an octave beyond it and is still -8.6 dB at 178 MHz, where its phase has reached -140 deg. The least distance of the loop gain from -1 is 0.74 to 0.78 at the five corners (stability testbench, schematic, before the comparator change), a sensitivity peak of about 2.5 dB near 170 MHz. That is a modest peak, well inside the 0.5 that we hold it to as a project row, and the ring settles inside 5 % of the shortest half period. Its charge is part of the op-amp term that g cancels, so we did not change the compensation.
+
+## Switches layout
+
+- **Implant spacing.** The final-stage PMOS XMSHC2 sat 0.34 um from XMSHC1 against the 0.38 um implant spacing of the KLayout deck, and was moved out.
+- **Diffusion too far from a tap.** Magic's latch-up rule wants every p-diffusion within 15 um of a well tap, and the 16 um rail PMOS had a tap only above it. A second well-tap strip under the channel PMOS, on li below the gate stubs, is tied to VDD at both ends.
+- **POL delay on the first extracted cut.** The switch_ron testbench read 0.566 ns at tt on the first extraction against 0.465 ns on the schematic without wire loads. Removing each net's extracted capacitors in turn showed that POLB, with 43 fF of wiring, cost 63 ps, the rail-switch gates 13 ps and the predriver nets 18 ps. The POL inverter was moved so that its output drops straight onto the channel track, and that track now ends at the predrivers. POLB came to 25 fF and the delay to 0.536 ns.
+- **Contact resistance outside the sign-off extraction.** Sign-off extracts capacitance only. A resistance extraction run outside it, read with a DC deck, gave 22.7 Ohm to VDD and 26.2 Ohm to VSS at tt with one contact column on the rail switches, because the kit's contacts are about 185 Ohm each on n-diffusion and 585 Ohm on p. Two contact columns brought it to 21.6 and 24.4 Ohm at tt, with 24.2 Ohm to VDD at ss_cold and 24.7 Ohm to VSS at ff_hot the worst found. Magic lumps each device terminal to one point, so these are pessimistic, but the low side had less than 1 Ohm of margin on that extraction. With the rail NMOS at 56 um the same extraction gives 22.2 Ohm to VSS at ff_hot.
+- **Gate resistance outside the sign-off extraction.** The same resistance extraction adds about 0.19 ns at tt to the POL delay (0.601 and 0.544 ns against 0.406 and 0.413 ns), most likely from the rail gates' poly fingers, each contacted at one end only (about 3.5 kOhm a PMOS finger, some 40 ps on the 0.5 pF gate). Contacting them at both ends needs the VDD rail and the decode strip moved up by about 0.8 um. That is not done, and the loop rows, on the capacitance-only extraction, do not see it.
+- **Implant and LVTN spacing on the third cut.** A single-finger 3.75 um POL NMOS would have put its implant 0.24 um from the decode strip's substrate tap, so it is drawn in two fingers. Separate LVTN boxes on neighbouring lvt drivers would have been 0.33 um apart against 0.38 um, so one sheet covers the group. Moving the predrivers inward put the POLB drop on the low-side predriver's output stack, and the POL inverter moved out to clear it.
+
+## Op-amp and intcap layout
+
+- **Tap ring corners.** li and met1 were inset at the ends of each tap piece and left gaps under 0.17 um between the pieces of a ring. They now cover the whole tap.
+- **Short gate bars.** A 0.33 um gate contact bar left its met1 under the 0.083 um2 minimum area. Bars are at least 0.41 um long.
+- **Via landings on narrow stripes.** Enclosing a via on all sides broke met1 spacing at a 0.44 um stripe pitch, so the enclosures are split into the all-sides and the two-opposite-sides values of the kit's rules.
+- **MIM top plate covered in met4.** A full met4 plate over each unit extracted 4.4 % more capacitance, which would have put ss_cold near 11.7 pF. Each column of units is now reached by a 2 um met4 strap, and the array extracts to 10.08 / 11.31 / 8.91 pF at tt / ss_cold / ff_hot (intcap_value testbench, extracted layout).
+- **nsdm gap at the mirror.** The mirror's dummy islands sat 0.15 um from it against a 0.38 um implant spacing, so one nsdm now covers them all.
+- **Notch at the bias diode.** The diode tie of XMB3 left a met1 notch against its via landing, and now covers the landing.
+- **Phase margin lost to wiring at ff_hot.** The first op-amp layout extracted to 55.65 deg in the opamp_ac testbench at ff_hot against 59.5 deg on the schematic. Removing the wiring capacitors one net at a time showed D1 costing 3.0 deg, D2 2.1 deg and TAIL 1.4 deg, and the 12.5 fF between D1 and D2 alone 1.2 deg, because the second stage's gain multiplies it. Narrower drain bars, a full-width bar only for the end groups, single D1 and D2 met3 lines 4.5 um apart, pair stripes strapped in met1 only under their bars and one D1 line instead of two brought it to 57.5 deg (65.1 / 71.4 / 57.5 deg at tt / ss_cold / ff_hot, extracted layout).
+- **Stability testbench without an operating point at ss_cold with low R and C.** After the comparator change the deck failed through gmin and source stepping there, on the schematic as well as with the extracted op-amp. The comparator is bistable, and a nodeset of VO and SUM at half supply and of the comparator's POL at 0 lets the operating point converge (73.4 deg at that corner).
+
+## Comparator with g as a count ratio
+
+The revised plan asked for a decision stage acting straight on a preamp of modest gain, g near 0.5 + 1/beta as a ratio of unit counts, and a loop delay of 0.65 ns at tt and 0.85 ns at ss_cold. The count-ratio preamps, the clamp pairs and the tracking bias were built. The fast decision path was not reached, so the first circuit's restoring chain stays behind the new preamps and g stays near 3.
+
+- **Decision stage on the preamp output.** About 20 versions were run on a shortened comp_delay at tt, and none was faster than 6 ns at the 20 kOhm slope, against 2.4 to 2.6 ns for the restoring chain. Wide current-source units loaded the preamp output with about 130 fF (12.6 ns). The first Schmitt trigger tripped on the preamp's own swing and gated the summer off, because its upper threshold (1.20 to 1.26 V over the corners) leaves only 0.15 to 0.2 V on a preamp swing. The summer against a current-limited third stage behaved as a slow current comparator, whose delay grew with the slope (8 to 15 ns at 20 kOhm). Cross-coupled lvt loads gave 6 to 16 ns, because the VO pair's linear range of 0.3 to 0.4 V smears the output. The cause is common to all of them. With g of 2 to 3 from identical units, the VO pair carries a quarter to a third of the preamp current, 30 to 36 uS a side at 2.5 uA units, against 25 to 35 fF on the decision node, so A C/gm is 1.7 to 2.4 ns at a gain of 2.5. The plan's estimate counted the whole current budget as VO-pair gm. About eight times the current would be needed for 0.2 ns.
+- **Mirror bins.** A current source mirrored from w = 0.6 to w = 6.6 crossed model bins and gave 12.6 uA instead of 27.5 uA. Every copy is now an identical unit instance.
+- **Flip at a reversal.** With the SUM pair at three times the VO pair's full-scale current, comp_kick counted two flips on the VH preamp and one on the VL preamp at tt, and at ff_hot with high R and C the loop toggled every 11 to 12 ns at 20 and 50 kOhm. A VO-only clamp pair on each preamp, a 4-unit tail that feeds the side holding the present state while VO is on the far side of VCM and dumps into a rail 0.3 V past VCM, removed every flip (comp_kick, tt, ss_cold and ff_hot) and every odd period at 20 kOhm at all five corners.
+- **Lost tracking of g.** The first circuit's weak-inversion SUM pair made g follow the square root of the comparator bias, which followed the op-amp's crossover over the poly corner. A fixed count ratio exposed the crossings (+8.15 ns and -12.88 ns). The beta multiplier's resistor became an NMOS in triode with its gate on EN, so the bias follows the transistor corner (10.0 / 8.1 / 11.6 uA at tt / ss_cold / ff_hot) and not the poly one. The MIM corner still moves the Miller capacitor, and wu with it, by about 11 %, which at d near 1 is about 3 ns of intercept.
+- **Trip levels lost over mismatch.** With 1.25 uA units, 3 of 30 seeds at tt never tripped at VL, and the low trip spread from 0.02 to 0.70 V. Doubling the unit current halved the spread and every seed trips, but g still spreads with a sigma of 0.44 to 0.89, because the restoring chain's thresholds leave the VO pair 60 mV or more off balance at the trip.
+- **Testbench slips.** In ngspice `let` lines `>` and `<` are read as redirection, so comp_kick uses `gt` and `lt`. comp_delay first measured on a `let` vector and now measures `v(drvs)=v(sum)` directly.
+
+### Intercept attempts on the count-ratio comparator
+
+Each attempt was run with the intercept testbench at tt / ss_cold / ff_hot / ss_cold_low_rc / ff_hot_high_rc, with the op-amp and intcap extracted and the other blocks as schematic.
+
+1. Count-ratio preamps of 1.25 uA units behind the first circuit's chain, poly bias: +0.18 / +2.48 / -1.27 / +8.49 / -814 ns. The last corner is the flip at a reversal.
+2. With the clamp pairs: -0.22 / +1.91 / -0.43 / +8.15 / -12.88 ns.
+3. With the triode bias: -0.46 / +2.31 / -2.60 / +6.07 / -6.84 ns.
+4. With wide clamp devices: -1.88 / +0.79 / -5.68 / +4.69 / -10.17 ns. The delay at tt fell to 1.67 and 1.28 ns, but the spread over the corners grew, so it was not kept.
+5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This is the design kept. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not.
+
+The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 / 3.15 / 1.52 ns on the VL edge at tt / ss_cold / ff_hot (comp_delay through the schematic switches). Shifting g moves all five corners together, and the two crossings are 11 ns apart, so no count ratio puts both inside 3 ns. Closing them needs a loop delay near 1 ns, so that d falls from about 1 to about 0.3, or a Miller capacitor whose value does not follow the MIM corner. The kit's vertical parallel-plate capacitors move even more with the capacitance corner (1.14 to 1.3 times at the high corner), so they are no way out.

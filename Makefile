@@ -79,7 +79,7 @@ record-comp-delay: venv layout
 	signoff sim signoff/ohmmeter.toml comp_delay --corner tt,ss_cold,ff_hot --out $(OUT)/comp_delay
 
 record-intercept-mismatch: venv layout
-	signoff sim signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch
+	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch
 
 clean:
 	rm -rf build

@@ -107,3 +107,12 @@ Each attempt was run with the intercept testbench at tt / ss_cold / ff_hot / ss_
 5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This is the design kept. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not.
 
 The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 / 3.15 / 1.52 ns on the VL edge at tt / ss_cold / ff_hot (comp_delay through the schematic switches). Shifting g moves all five corners together, and the two crossings are 11 ns apart, so no count ratio puts both inside 3 ns. Closing them needs a loop delay near 1 ns, so that d falls from about 1 to about 0.3, or a Miller capacitor whose value does not follow the MIM corner. The kit's vertical parallel-plate capacitors move even more with the capacitance corner (1.14 to 1.3 times at the high corner), so they are no way out.
+
+## Comparator layout, first drawing not kept
+
+A first drawing of the comparator (76.8 x 80.2 um) passed DRC in KLayout and Magic, matched in LVS, and held the reversal_kick row at tt, ss_cold and ff_hot on its extracted netlist. The preamp units were in one common-centroid row a preamp, with each PMOS pair's well islands tied to their own tail nodes. It was not kept, for two reasons.
+
+- **Wired by search.** It placed devices from a row table and wired them by one track a net in each channel, with a short search for free met3 columns, where the project draws every wire by hand-written coordinates.
+- **Loop delay from wiring.** Its extracted netlist lengthened the loop delay in comp_delay from 2.17 to 2.76 ns at tt and from 3.18 to 4.22 ns at ss_cold, and made the 200 kOhm slope 1.4 ns slower than the 20 kOhm one at ss_cold. With the intercept already outside its limit at ss_cold with low R and C, that adds about 4 ns there and would take the 20 kOhm ratio past 1.5 %.
+
+Two things learnt from it will shape the next drawing. On the first placement, with logic nets crossing several channels, prot_in and prot_out carried about 34 fF and high_out and low_out 32 and 39 fF, and the loop delay was 6.8 ns at tt. Two logic rows facing one channel, with drains reaching it on met3 over the gate bars, brought that to 4.46 ns. And the decision stage's window is sensitive to where its capacitance sits. Capacitance on prot_out and on the stage's inner nodes pushes the window positive and capacitance on prot_in pushes it negative, so the ss_cold window first extracted to -0.011 V, outside its -0.02 V limit, and came back to -0.040 V only once the loads and mirrors moved into the logic rows and the logic channel shortened.

@@ -42,24 +42,30 @@ The budget is for the 20 kOhm ratio, where a fixed time per period weighs most. 
 | counter quantization | 0.01 % |
 | total | 1.31 % |
 
-The residual intercept is the term the design does not hold yet: 3.39 ns at ss_cold and -6.66 ns with high R and C at ff_hot are 0.7 % and 1.5 % of reading at 20 kOhm (whole signoff run, schematic), against the 0.35 % given here.
+The residual intercept is the term the design does not hold yet: +4.22 ns with low R and C at ss_cold and -6.85 ns with high R and C at ff_hot are 0.8 % and 1.4 % of reading at 20 kOhm (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted), against the 0.35 % given here.
 
 ## Block currents at tt
 
 | block | current | source |
 |---|---|---|
 | bias | 30.5 uA, outputs included | bias testbench |
-| comparator | 128 uA | comp_delay testbench |
-| whole chip, 20 kOhm selected | 381 uA | supply testbench, whole signoff run |
+| comparator | 214 uA | comp_delay testbench (records) |
+| whole chip, 20 kOhm selected | 464 uA | supply testbench, whole signoff run |
 
-All are from the schematic. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
+The comparator and bias figures are from the schematic, the whole-chip figure with the op-amp, intcap and switches extracted. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error over the sensor range at the three corners, from the ratio and conversion testbenches (schematic, whole signoff run). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
+The ratio error over the sensor range at the five corners, from the ratio and conversion testbenches (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted, the rest schematic). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (schematic, whole signoff run). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted, the rest schematic). A flat line is a linear period, and its level is the intercept.
+
+![Layout of the op-amp](img/layout_opamp.png)
+![Layout of the switches](img/layout_switches.png)
+![Layout of the integrating capacitor](img/layout_intcap.png)
+
+The three drawn blocks, from build/gds by doc/layout_images.py. The comparator, bias and ladder are not drawn yet.

@@ -115,5 +115,5 @@ After the first circuit the Loop and Error budget sections of the plan were revi
    * - D5
      - A loop delay of 0.5 ns at tt is below the kit's gate speed. With FO4 near 92 ps, a 3.3 FO4 taper into the rail PMOS and a break-before-make dead time, the path comes to 0.63 to 0.72 ns at tt and 0.8 to 0.9 ns at ss_cold.
      - serious
-     - The switch drivers make before they break and come to 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot (switch_ron, extracted). The comparator's restoring chain keeps the whole loop delay near 2.1 / 3.1 / 1.5 ns, outside the budget.
+     - The switch drivers make before they break and come to 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot (switch_ron, extracted layout, whole signoff run at commit 54f6dca). The comparator's restoring chain keeps the whole loop delay near 2.1 / 3.1 / 1.5 ns, outside the budget.
      - comp_delay through the real switches into a resistor at every corner; switch_ron prints the POL delay to the current reversal

@@ -104,7 +104,7 @@ Each attempt was run with the intercept testbench at tt / ss_cold / ff_hot / ss_
 2. With the clamp pairs: -0.22 / +1.91 / -0.43 / +8.15 / -12.88 ns.
 3. With the triode bias: -0.46 / +2.31 / -2.60 / +6.07 / -6.84 ns.
 4. With wide clamp devices: -1.88 / +0.79 / -5.68 / +4.69 / -10.17 ns. The delay at tt fell to 1.67 and 1.28 ns, but the spread over the corners grew, so it was not kept.
-5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This is the design kept. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not.
+5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This is the design kept. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not. After the faster switch drivers went in and the switches were extracted, the whole signoff run at commit 54f6dca reads -1.56 / +0.20 / -2.68 / +4.22 / -6.85 ns, the best figure, with the op-amp, intcap and switches extracted and the comparator as a schematic.
 
 The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 / 3.15 / 1.52 ns on the VL edge at tt / ss_cold / ff_hot (comp_delay through the schematic switches). Shifting g moves all five corners together, and the two crossings are 11 ns apart, so no count ratio puts both inside 3 ns. Closing them needs a loop delay near 1 ns, so that d falls from about 1 to about 0.3, or a Miller capacitor whose value does not follow the MIM corner. The kit's vertical parallel-plate capacitors move even more with the capacitance corner (1.14 to 1.3 times at the high corner), so they are no way out.
 

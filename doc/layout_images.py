@@ -34,12 +34,12 @@ def draw(cell):
 
 
 def main():
-    drawn = [cell for cell in CELLS if (GDS / f"{cell}.gds").exists()]
-    if not drawn:
-        print(f"no GDS in {GDS}; run make layout first", file=sys.stderr)
+    missing = [cell for cell in CELLS if not (GDS / f"{cell}.gds").exists()]
+    if missing:
+        print(f"no GDS for {', '.join(missing)} in {GDS}; run make layout first", file=sys.stderr)
         return 1
     IMAGES.mkdir(parents=True, exist_ok=True)
-    for cell in drawn:
+    for cell in CELLS:
         draw(cell)
     return 0
 

@@ -22,7 +22,7 @@ The switches drive the selected resistor from VDD or VSS into SUM, which the op-
 
 The comparator compares VO - g (SUM - VCM) with the window level in two differential-difference preamps, one for each crossing. The op-amp's input error during a ramp is proportional to the slope, so the g term trips the comparator early by a fixed time per crossing, which cancels the op-amp's finite bandwidth and the loop delay in the period. g is a ratio of unit counts (six SUM units against two VO units, 2.5 uA each), and a clamp pair on VO alone keeps a SUM kick at a reversal from flipping the new preamp back. A restoring chain follows each preamp, then a POL selector and the proteretic decision stage: a Schmitt trigger with the input fed forward through a summer, held by a Schmitt third stage, whose rising threshold lies below its falling one. The bias is a beta multiplier whose resistor is an NMOS in triode, so the op-amp's bandwidth follows the transistor corner as the loop delay does. The switch drivers make before they break, which the drive pin allows because it passes VCM.
 
-The op-amp, the integrating capacitor and the switches are drawn by one klayout.db script, `layout/core.py`, and are simulated from their extracted layouts. The bias, the ladder and the comparator are still schematics.
+The op-amp, the comparator, the integrating capacitor and the switches are drawn by one klayout.db script, `layout/core.py`, and are simulated from their extracted layouts. The bias and the ladder are schematics.
 
 
 ## Results
@@ -58,7 +58,7 @@ Everything still open is in `signoff/pending`, which CI prints. The recorded run
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the op-amp, intcap and switches into build/gds |
+| `make layout` | draws the op-amp, comparator, intcap and switches into build/gds |
 | `make test` | the test command: builds the Python environment, runs the extractor's unit tests, draws the layout, runs `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending` and the wall time |
 | `make run RS=60k` | simulates one conversion on the schematic at tt and prints both periods, the ratio and the resistance and NTC temperature it implies |
 | `make records` | the recorded runs outside CI |
@@ -70,7 +70,7 @@ The project needs these tools on the machine: ngspice 45, the sky130A PDK under 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block (bias, ladder, switches, opamp, comparator, intcap) and the top cell `ohmmeter`, which only wires them |
-| `layout/` | `core.py`, the klayout.db script that draws the op-amp, intcap and switches |
+| `layout/` | `core.py`, the klayout.db script that draws the op-amp, comparator, intcap and switches |
 | `benches/` | the ngspice testbenches that signoff runs |
 | `ohmmeter/` | Python: period, ratio, intercept and start-up extraction from the testbench waveforms, NTC conversion, `make run` |
 | `tests/` | pytest tests of the extractor; `tests/cases/` holds the planted-fault patches |

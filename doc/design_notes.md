@@ -104,9 +104,22 @@ Each attempt was run with the intercept testbench at tt / ss_cold / ff_hot / ss_
 2. With the clamp pairs: -0.22 / +1.91 / -0.43 / +8.15 / -12.88 ns.
 3. With the triode bias: -0.46 / +2.31 / -2.60 / +6.07 / -6.84 ns.
 4. With wide clamp devices: -1.88 / +0.79 / -5.68 / +4.69 / -10.17 ns. The delay at tt fell to 1.67 and 1.28 ns, but the spread over the corners grew, so it was not kept.
-5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This is the design kept. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not. After the faster switch drivers went in and the switches were extracted, the whole signoff run at commit 54f6dca reads -1.56 / +0.20 / -2.68 / +4.22 / -6.85 ns, the best figure, with the op-amp, intcap and switches extracted and the comparator as a schematic.
+5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This design was kept until the comparator was drawn. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not. After the faster switch drivers went in and the switches were extracted, the whole signoff run at commit 54f6dca reads -1.56 / +0.20 / -2.68 / +4.22 / -6.85 ns, the best figure, with the op-amp, intcap and switches extracted and the comparator as a schematic.
+6. With the comparator drawn and extracted as well: +0.38 / +3.59 / -1.31 / +7.52 / -5.50 ns (intercept testbench, single runs, all four blocks extracted). We ran the tt case again on edited copies of the extracted netlist. Without the couplings between the comparator's inner nets it read -1.91 ns, and with the couplings from VO and SUM to VCM, VH and VL moved onto ground it read +2.19 ns. The inner capacitance therefore adds about 2.3 ns, and the 11 fF between the VO and VCM wiring takes about 1.8 ns off, because the ladder's impedance turns it into a VCM step that follows each ramp. Moving the inner couplings onto ground a group at a time (decision stage, preamp nodes, bias and restoring chains) changed the figure by 0.05 to 0.7 ns, so no single net carries it. comp_delay does not show the added time (1.97 ns at tt extracted against 2.10 ns on the schematic without wire loads), and its cause is not found.
+7. With the sizes of attempt 4 at the spread of g (below) on the drawn comparator: -0.56 / +1.87 / -2.06 / +6.01 / -6.43 ns, and ratio20k +1.35 % at ss_cold_low_rc and -1.12 % at ff_hot_high_rc (single runs, all four blocks extracted). The two crossings now sit about equally far out, so the count ratio was left at 6 to 2.
 
 The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 / 3.15 / 1.52 ns on the VL edge at tt / ss_cold / ff_hot (comp_delay through the schematic switches). Shifting g moves all five corners together, and the two crossings are 11 ns apart, so no count ratio puts both inside 3 ns. Closing them needs a loop delay near 1 ns, so that d falls from about 1 to about 0.3, or a Miller capacitor whose value does not follow the MIM corner. The kit's vertical parallel-plate capacitors move even more with the capacitance corner (1.14 to 1.3 times at the high corner), so they are no way out.
+
+### Attempts at the spread of g
+
+The rows weight_mismatch_high and weight_mismatch_low hold sigma of g over 30 seeds at 0.0233 (comp_weight at tt and ss_cold, schematic). The trip sits where the preamp's output currents balance, so every current mismatch in the loads, mirrors and the first restoring inverter against its load leaves the VO pair off balance at the trip. The VO pair carries only a quarter of the preamp's gm, and it compresses off balance, so g rises whichever way the trip is off (about +20 % at 100 mV). From the kit's threshold-mismatch slopes the referred offset is about 55 mV from the VH preamp's PMOS loads and mirrors, 20 to 45 mV from its NMOS mirror, 20 mV from the first inverter, 10 mV from the SUM pair and 6 mV from the VO pair, about 65 mV together against a measured trip sigma of 64 mV.
+
+1. **Unit current doubled to 2.5 uA** (above). Sigma 0.61 / 0.89 on the VH preamp and 0.44 / 0.52 on the VL preamp at tt / ss_cold.
+2. **Loads and mirrors at l = 0.7.** Sigma 0.151 (VH) and 0.332 (VL) at tt, but the loop delay grew by 0.19 ns on the VH edge and 0.14 ns on the VL edge (comp_delay, tt), so it was not kept.
+3. **Normal-threshold PMOS loads on the VH preamp.** They need about 1.2 V of VGS at 20 uA, which pulled high_a to 0.57 V at tt and 0.42 V at ss_cold and put the VO pair in triode (g of 3.8 to 16 on the first eight seeds). Not kept.
+4. **Loads and mirrors at l = 0.5 and the first restoring inverters at twice minimum width.** Sigma 0.233 / 0.302 (VH) and 0.326 / 0.364 (VL) at tt / ss_cold, and the loop delay fell from 2.21 to 2.07 ns at tt and from 3.21 to 3.02 ns at ss_cold (schematic), for 6 uA more. This is the design kept.
+
+A diagnostic netlist with loads, mirrors and inverters at four times their width and length still read 0.125 (VH) and 0.072 (VL) at tt, and the tail-count ratio alone is estimated at 0.013 to 0.033. Holding sigma of g at 0.0233 needs the trip within about 15 mV of the VO pair's balance, which these unit devices cannot give without cancelling the preamp's offset or a wider linear range in the VO pair. The rows stay missed and pending with the figures of the whole run.
 
 ## Comparator layout, first drawing not kept
 
@@ -116,3 +129,12 @@ A first drawing of the comparator (76.8 x 80.2 um) passed DRC in KLayout and Mag
 - **Loop delay from wiring.** Its extracted netlist lengthened the loop delay in comp_delay from 2.17 to 2.76 ns at tt and from 3.18 to 4.22 ns at ss_cold, and made the 200 kOhm slope 1.4 ns slower than the 20 kOhm one at ss_cold. With the intercept already outside its limit at ss_cold with low R and C, that adds about 4 ns there and would take the 20 kOhm ratio past 1.5 %.
 
 Two things learnt from it will shape the next drawing. On the first placement, with logic nets crossing several channels, prot_in and prot_out carried about 34 fF and high_out and low_out 32 and 39 fF, and the loop delay was 6.8 ns at tt. Two logic rows facing one channel, with drains reaching it on met3 over the gate bars, brought that to 4.46 ns. And the decision stage's window is sensitive to where its capacitance sits. Capacitance on prot_out and on the stage's inner nodes pushes the window positive and capacitance on prot_in pushes it negative, so the ss_cold window first extracted to -0.011 V, outside its -0.02 V limit, and came back to -0.040 V only once the loads and mirrors moved into the logic rows and the logic channel shortened.
+
+## Comparator layout
+
+The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, the VH preamp's tails, its pair units, the NMOS and PMOS logic rows, the VL preamp's pair units, their tails and the PMOS bias. Each pair row faces the logic rows across one channel. The track of every net in each channel and the x of every met3 column are literal tables in the script. Only the straight stubs from a device terminal to its net's track are drawn by a loop. The restoring chains are drawn like standard cells, with each stage's NMOS and PMOS on one poly strip and the nodes between stages in local interconnect. DRC is clean in KLayout and Magic, LVS matches 168 devices, and comp_kick counts no flip at tt, ss_cold and ff_hot on the extracted netlist (comparator configuration).
+
+- **Chain nodes dominated the delay.** The first hand-wired version put the restoring chains' nodes on channel tracks, and the loop delay was 2.90 ns at tt (comp_delay, extracted). Removing the extracted capacitors one net group at a time gave 1.58 ns without the chain's middle nodes, 2.65 ns without high_out and low_out and 2.66 ns without prot_in and prot_out. Those inverters drive about 2 fF of gate, so each fF of wire there cost about 0.08 ns. The standard-cell chains carry 0.9 to 1.2 fF a node, and the loop delay is 1.97 / 3.39 / 1.18 ns at tt / ss_cold / ff_hot against 2.21 / 3.21 ns on the schematic with its estimated wire loads.
+- **Window lost when prot_in moved.** Moving prot_in away from prot_out to make room gave +0.0075 V at ss_cold (comp_thresholds, extracted). Their coupling helps keep the window inverted, so prot_in runs beside prot_out again, and the window is -0.038 V.
+- **Two stubs on one transmission gate.** Both sides of each selector gate are signal nets, and met3 stubs on one finger stood 0.44 um apart. The high_d and low_d sides reach the outermost track on met2.
+- **Spacing and latch-up slips.** A via landing sat 0.11 um from a facing gate bar, so the last track moved 0.1 um away from the row. A PMOS in the decision stage and one in the VL chain lay more than 15 um from a well tap, which a tap column and a tap over each chain PMOS fixed. A PMOS source stub started on its tap and left the device open in LVS.

@@ -106,11 +106,11 @@ After the first circuit the Loop and Error budget sections of the plan were revi
      - The residual table assumed one beta. The kit's MIM corners move 1/beta between 1.42 and 1.53, and with 25 Ohm switches and 0.1 to 0.2 pF of extracted SUM wiring the intercept at ss_cold with low R and C reaches 3.05 to 3.15 ns.
      - serious
      - Not met at the crossings. The bias of the op-amp and comparator now follows the transistor corner (beta multiplier with a triode NMOS), which removed the poly part of the spread, but the MIM corner still moves wu by 11 %, and with d near 1 that leaves the two crossings about 11 ns apart (design notes, five attempts).
-     - intercept row at all five corners, with the op-amp, intcap and switches extracted
+     - intercept row at all five corners, with the op-amp, comparator, intcap and switches extracted
    * - D4
      - A count ratio is not the gm ratio. With a shared well the VH preamp's pairs see different body effect, and a weak-inversion VO pair compresses at its trip input, which raises g at 20 kOhm but not at 100 kOhm.
      - minor
-     - Units at about 0.16 V of overdrive and 2.5 uA, each PMOS pair in its own well on its common source, counts set from comp_weight. The mismatch of g is not held, because the restoring chain's threshold mismatch moves the VO pair off balance at the trip.
+     - Units at about 0.16 V of overdrive and 2.5 uA, each PMOS pair in its own well on its common source, counts set from comp_weight, and the VO and SUM units of each preamp in one common-centroid row of the layout. The mismatch of g is not held, because the current mismatch of the loads, mirrors and first restoring inverter moves the VO pair off balance at the trip. Longer loads and mirrors and a wider first inverter cut sigma of g by a factor of 1.4 to 2.6, and the rows stay missed (design notes, four attempts).
      - comp_weight at every corner; weight_mismatch_high and weight_mismatch_low rows over 30 seeds at tt and ss_cold; ratio rows
    * - D5
      - A loop delay of 0.5 ns at tt is below the kit's gate speed. With FO4 near 92 ps, a 3.3 FO4 taper into the rail PMOS and a break-before-make dead time, the path comes to 0.63 to 0.72 ns at tt and 0.8 to 0.9 ns at ss_cold.

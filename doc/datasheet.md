@@ -65,7 +65,8 @@ The ratio error over the sensor range at the five corners, from the ratio and co
 The period less the fitted slope times R, at the four resistances of the intercept testbench (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted, the rest schematic). A flat line is a linear period, and its level is the intercept.
 
 ![Layout of the op-amp](img/layout_opamp.png)
+![Layout of the comparator](img/layout_comparator.png)
 ![Layout of the switches](img/layout_switches.png)
 ![Layout of the integrating capacitor](img/layout_intcap.png)
 
-The three drawn blocks, from build/gds by doc/layout_images.py. The comparator, bias and ladder are not drawn yet.
+The four drawn blocks, from build/gds by doc/layout_images.py. The bias and the ladder are not drawn.

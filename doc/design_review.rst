@@ -105,7 +105,7 @@ After the first circuit the Loop and Error budget sections of the plan were revi
    * - D3
      - The residual table assumed one beta. The kit's MIM corners move 1/beta between 1.42 and 1.53, and with 25 Ohm switches and 0.1 to 0.2 pF of extracted SUM wiring the intercept at ss_cold with low R and C reaches 3.05 to 3.15 ns.
      - serious
-     - Not met at the crossings. The bias of the op-amp and comparator now follows the transistor corner (beta multiplier with a triode NMOS), which removed the poly part of the spread, but the MIM corner still moves wu by 11 %, and with d near 1 that leaves the two crossings about 11 ns apart (design notes, five attempts).
+     - Not met at the crossings. The bias of the op-amp and comparator now follows the transistor corner (beta multiplier with a triode NMOS), which removed the poly part of the spread, but the MIM corner still moves wu by 11 %, and with d near 1 that leaves the two crossings about 12 ns apart once the comparator is drawn, +6.01 and -6.43 ns (whole CI run at commit 4ead7c8, design notes, seven attempts).
      - intercept row at all five corners, with the op-amp, comparator, intcap and switches extracted
    * - D4
      - A count ratio is not the gm ratio. With a shared well the VH preamp's pairs see different body effect, and a weak-inversion VO pair compresses at its trip input, which raises g at 20 kOhm but not at 100 kOhm.
@@ -115,5 +115,5 @@ After the first circuit the Loop and Error budget sections of the plan were revi
    * - D5
      - A loop delay of 0.5 ns at tt is below the kit's gate speed. With FO4 near 92 ps, a 3.3 FO4 taper into the rail PMOS and a break-before-make dead time, the path comes to 0.63 to 0.72 ns at tt and 0.8 to 0.9 ns at ss_cold.
      - serious
-     - The switch drivers make before they break and come to 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot (switch_ron, extracted layout, whole signoff run at commit 54f6dca). The comparator's restoring chain keeps the whole loop delay near 2.1 / 3.1 / 1.5 ns, outside the budget.
+     - The switch drivers make before they break and come to 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot (switch_ron, extracted layout, whole signoff run at commit 54f6dca). The comparator's restoring chain keeps the whole loop delay at 1.83 / 3.05 / 1.15 ns (comp_delay, drawn comparator and switches extracted, records at commit ade816e), outside the budget.
      - comp_delay through the real switches into a resistor at every corner; switch_ron prints the POL delay to the current reversal

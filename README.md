@@ -27,32 +27,33 @@ The op-amp, the comparator, the integrating capacitor and the switches are drawn
 
 ## Results
 
-Every figure below comes from one whole `make test` in a fresh clone at commit 54f6dca on 2026-12-23. In the loop rows the op-amp, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias, ladder and comparator as schematics. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
+Every figure below comes from one whole `.ci/run` in a fresh clone at commit 4ead7c8 on 2026-12-23. In the loop rows the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
 |---|---|---|---|---|---|---|---|
-| ratio error, 20 kOhm | within 1.5 % | -0.30 % | -0.05 % | -0.62 % | +0.82 % | -1.36 % | met |
-| ratio error, 50 kOhm | within 1.5 % | -0.07 % | +0.02 % | -0.17 % | +0.24 % | -0.33 % | met |
-| ratio error, 200 kOhm | within 1.5 % | +0.05 % | -0.01 % | +0.10 % | -0.13 % | +0.18 % | met |
-| conversion, 60 kOhm | within 1.5 % | -0.05 % | -0.01 % | -0.12 % | +0.16 % | -0.22 % | met |
-| intercept | within 3 ns | -1.56 ns | +0.20 ns | -2.68 ns | +4.22 ns | -6.85 ns | missed at the crossings, pending |
+| ratio error, 20 kOhm | within 1.5 % | +0.04 % | +0.42 % | -0.29 % | +1.35 % | -1.12 % | met |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.32 % | -0.32 % | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.03 % | +0.11 % | -0.16 % | +0.20 % | met |
+| conversion, 60 kOhm | within 1.5 % | -0.04 % | +0.06 % | -0.11 % | +0.22 % | -0.22 % | met |
+| intercept | within 3 ns | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns | missed at the crossings, pending |
 | op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | met, extracted op-amp |
-| phase margin | at least 55 deg | 80.2 | 80.0 | 73.3 | 67.0 | 85.2 | met |
-| first edge from VSS, 200 kOhm | within 10 us | 3.36 us | 4.58 us | 1.02 us | 3.70 us | 1.50 us | met |
-| first edge from VDD, 200 kOhm | within 10 us | 2.79 us | 2.90 us | 3.90 us | 0.25 us | 4.84 us | met |
+| phase margin | at least 55 deg | 80.1 | 79.8 | 73.1 | 66.9 | 85.0 | met |
+| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | met |
+| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | met |
 | bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | met |
-| supply current, 20 kOhm | below 500 uA | 464 uA | | | | | met |
+| supply current, 20 kOhm | below 500 uA | 466 uA | | | | | met |
 | model, ratio noise, counter and flow rows | | | | | | | pending, not built yet |
 
-Project rows: decision-stage window -0.340 / -0.029 / -0.865 V (below -0.02 V), no flip at a reversal and no odd 20 kOhm period at any corner, loop modulus margin 0.69 to 0.78 (at least 0.5), switch on-resistance 16.2 to 20.6 Ohm (at most 25). The sigma of g over 30 seeds is 0.44 to 0.89 against 0.0233, missed and pending. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
+Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), no flip at a reversal and no odd 20 kOhm period at any corner, loop modulus margin 0.70 to 0.78 (at least 0.5), switch on-resistance 15.6 to 20.6 Ohm (at most 25). The sigma of g over 30 seeds is 0.21 / 0.35 on the VH preamp and 0.89 / 0.97 on the VL preamp at tt / ss_cold against 0.0233, missed and pending, and at ss_cold one seed never trips the VL preamp with SUM 10 mV below VCM. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
 
 | block | size | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | opamp | 75.5 x 51.2 um | phase margin, at least 55 deg | 65.1 | 71.4 | 57.5 |
+| comparator | 91.6 x 72.0 um | flips at a 100 mV SUM kick, at most 0 | 0 | 0 | 0 |
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
 | switches | 71.0 x 60.1 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which shows the comparator failing over mismatch. The design failures and the attempts at the intercept are in `doc/design_notes.md`.
+Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
 
 ## Use
 

@@ -22,7 +22,7 @@ interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the
 | temperature | 0 to 70 C |
 | sensor | 20 to 200 kOhm (about 10 to 60 C for a 100 kOhm, B = 3950 K part) |
 | reference | 100 kOhm |
-| SUM pin load | 2 pF, the value the figures assume; the intercept moves by about 1.1 ns per pF |
+| SUM pin load | 2 pF, the value the figures assume; the intercept moves by about 0.9 ns per pF |
 | drive pin loads | 2 pF each |
 | shunt capacitance across each resistor | 0.1 pF in the figures; the two must match within 0.025 pF |
 
@@ -42,27 +42,27 @@ The budget is for the 20 kOhm ratio, where a fixed time per period weighs most. 
 | counter quantization | 0.01 % |
 | total | 1.31 % |
 
-The residual intercept is the term the design does not hold yet: +4.22 ns with low R and C at ss_cold and -6.85 ns with high R and C at ff_hot are 0.8 % and 1.4 % of reading at 20 kOhm (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted), against the 0.35 % given here.
+The residual intercept is the term the design does not hold yet: +6.01 ns with low R and C at ss_cold and -6.43 ns with high R and C at ff_hot are 1.35 % and 1.12 % of reading at 20 kOhm (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted), against the 0.35 % given here.
 
 ## Block currents at tt
 
 | block | current | source |
 |---|---|---|
 | bias | 30.5 uA, outputs included | bias testbench |
-| comparator | 214 uA | comp_delay testbench (records) |
-| whole chip, 20 kOhm selected | 464 uA | supply testbench, whole signoff run |
+| comparator | 220 uA | comp_delay testbench (records) |
+| whole chip, 20 kOhm selected | 466 uA | supply testbench, whole CI run |
 
-The comparator and bias figures are from the schematic, the whole-chip figure with the op-amp, intcap and switches extracted. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
+The bias figure is from the schematic, the comparator and whole-chip figures with the drawn blocks extracted. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error over the sensor range at the five corners, from the ratio and conversion testbenches (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted, the rest schematic). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
+The ratio error over the sensor range at the five corners, from the ratio and conversion testbenches (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted, bias and ladder schematic). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (whole signoff run at commit 54f6dca, op-amp, intcap and switches extracted, the rest schematic). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted, bias and ladder schematic). A flat line is a linear period, and its level is the intercept.
 
 ![Layout of the op-amp](img/layout_opamp.png)
 ![Layout of the comparator](img/layout_comparator.png)

@@ -117,7 +117,7 @@ The rows weight_mismatch_high and weight_mismatch_low hold sigma of g over 30 se
 1. **Unit current doubled to 2.5 uA** (above). Sigma 0.61 / 0.89 on the VH preamp and 0.44 / 0.52 on the VL preamp at tt / ss_cold.
 2. **Loads and mirrors at l = 0.7.** Sigma 0.151 (VH) and 0.332 (VL) at tt, but the loop delay grew by 0.19 ns on the VH edge and 0.14 ns on the VL edge (comp_delay, tt), so it was not kept.
 3. **Normal-threshold PMOS loads on the VH preamp.** They need about 1.2 V of VGS at 20 uA, which pulled high_a to 0.57 V at tt and 0.42 V at ss_cold and put the VO pair in triode (g of 3.8 to 16 on the first eight seeds). Not kept.
-4. **Loads and mirrors at l = 0.5 and the first restoring inverters at twice minimum width.** Sigma 0.233 / 0.302 (VH) and 0.326 / 0.364 (VL) at tt / ss_cold, and the loop delay fell from 2.21 to 2.07 ns at tt and from 3.21 to 3.02 ns at ss_cold (schematic), for 6 uA more. This is the design kept.
+4. **Loads and mirrors at l = 0.5 and the first restoring inverters at twice minimum width.** Sigma 0.233 / 0.302 (VH) and 0.326 / 0.364 (VL) at tt / ss_cold, and the loop delay fell from 2.21 to 2.07 ns at tt and from 3.21 to 3.02 ns at ss_cold (schematic), for 6 uA more. This is the design kept. On the drawn and extracted comparator the whole CI run at commit 4ead7c8 reads 0.21 / 0.35 (VH) and 0.89 / 0.97 (VL), with the VL preamp's spread again set by a few seeds far out (g of 4.7 to 7.4), and at ss_cold one seed whose VL preamp never trips with SUM 10 mV below VCM. We read the gap to the schematic figures as the other draw of the extracted netlist's devices on a tail this heavy, and have not run more seeds to show it.
 
 A diagnostic netlist with loads, mirrors and inverters at four times their width and length still read 0.125 (VH) and 0.072 (VL) at tt, and the tail-count ratio alone is estimated at 0.013 to 0.033. Holding sigma of g at 0.0233 needs the trip within about 15 mV of the VO pair's balance, which these unit devices cannot give without cancelling the preamp's offset or a wider linear range in the VO pair. The rows stay missed and pending with the figures of the whole run.
 

@@ -1257,6 +1257,7 @@ COLUMNS = {
 PORTS = ["VDD", "VSS", "EN", "IB", "VO", "SUM", "VCM", "VH", "VL", "POL", "OSC", "prot_in", "prot_out"]
 
 
+# Cuts landing on a track, which supplies the metal on its own side
 def land1(block, x, y):
     block.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     block.box(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)

@@ -115,7 +115,7 @@ The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 /
 The rows weight_mismatch_high and weight_mismatch_low hold sigma of g over 30 seeds at 0.0233 (comp_weight at tt and ss_cold, schematic). The trip sits where the preamp's output currents balance, so every current mismatch in the loads, mirrors and the first restoring inverter against its load leaves the VO pair off balance at the trip. The VO pair carries only a quarter of the preamp's gm, and it compresses off balance, so g rises whichever way the trip is off (about +20 % at 100 mV). From the kit's threshold-mismatch slopes the referred offset is about 55 mV from the VH preamp's PMOS loads and mirrors, 20 to 45 mV from its NMOS mirror, 20 mV from the first inverter, 10 mV from the SUM pair and 6 mV from the VO pair, about 65 mV together against a measured trip sigma of 64 mV.
 
 1. **Unit current doubled to 2.5 uA** (above). Sigma 0.61 / 0.89 on the VH preamp and 0.44 / 0.52 on the VL preamp at tt / ss_cold.
-2. **Loads and mirrors at l = 0.7.** Sigma 0.151 (VH) and 0.332 (VL) at tt, but the loop delay grew by 0.19 ns on the VH edge and 0.14 ns on the VL edge (comp_delay, tt), so it was not kept.
+2. **Loads and mirrors at l = 0.7.** Sigma 0.151 (VH) and 0.332 (VL) at tt, but the loop delay grew by 0.19 ns on the VH edge and 0.14 ns on the VL edge (comp_delay, tt, schematic), so it was not kept.
 3. **Normal-threshold PMOS loads on the VH preamp.** They need about 1.2 V of VGS at 20 uA, which pulled high_a to 0.57 V at tt and 0.42 V at ss_cold and put the VO pair in triode (g of 3.8 to 16 on the first eight seeds). Not kept.
 4. **Loads and mirrors at l = 0.5 and the first restoring inverters at twice minimum width.** Sigma 0.233 / 0.302 (VH) and 0.326 / 0.364 (VL) at tt / ss_cold, and the loop delay fell from 2.21 to 2.07 ns at tt and from 3.21 to 3.02 ns at ss_cold (schematic), for 6 uA more. This is the design kept. On the drawn and extracted comparator the whole CI run at commit 4ead7c8 reads 0.21 / 0.35 (VH) and 0.89 / 0.97 (VL), with the VL preamp's spread again set by a few seeds far out (g of 4.7 to 7.4), and at ss_cold one seed whose VL preamp never trips with SUM 10 mV below VCM. We read the gap to the schematic figures as the other draw of the extracted netlist's devices on a tail this heavy, and have not run more seeds to show it.
 
@@ -137,4 +137,5 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **Chain nodes dominated the delay.** The first hand-wired version put the restoring chains' nodes on channel tracks, and the loop delay was 2.90 ns at tt (comp_delay, extracted). Removing the extracted capacitors one net group at a time gave 1.58 ns without the chain's middle nodes, 2.65 ns without high_out and low_out and 2.66 ns without prot_in and prot_out. Those inverters drive about 2 fF of gate, so each fF of wire there cost about 0.08 ns. The standard-cell chains carry 0.9 to 1.2 fF a node, and the loop delay is 1.97 / 3.39 / 1.18 ns at tt / ss_cold / ff_hot against 2.21 / 3.21 ns on the schematic with its estimated wire loads.
 - **Window lost when prot_in moved.** Moving prot_in away from prot_out to make room gave +0.0075 V at ss_cold (comp_thresholds, extracted). Their coupling helps keep the window inverted, so prot_in runs beside prot_out again, and the window is -0.038 V.
 - **Two stubs on one transmission gate.** Both sides of each selector gate are signal nets, and met3 stubs on one finger stood 0.44 um apart. The high_d and low_d sides reach the outermost track on met2.
+- **Columns left behind by a resize.** Lengthening the VH preamp's loads to l = 0.5 moved their drain stripes by 0.15 um, and the high_a and high_b met3 columns, written as literal x values, then merged two via2 cuts into one longer than 0.2 um (KLayout via2.1a_b). The two columns moved with the stripes. The columns of a device whose length changes must be moved with it.
 - **Spacing and latch-up slips.** A via landing sat 0.11 um from a facing gate bar, so the last track moved 0.1 um away from the row. A PMOS in the decision stage and one in the VL chain lay more than 15 um from a well tap, which a tap column and a tap over each chain PMOS fixed. A PMOS source stub started on its tap and left the device open in LVS.

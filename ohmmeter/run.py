@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from . import ntc, periods
+from . import counts, ntc, periods
 from .post import osc_edges, select_edge
 from .waveform import WaveformError, column, read_wrdata
 
@@ -56,10 +56,18 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    # first edge half a clock into each gate
+    offset = 0.5 / counts.CLOCK_HZ
+    sensor_count = counts.gate_counts(sensor, offset)
+    reference_count = counts.gate_counts(reference, offset)
+
     ratio = sensor / reference
     resistance = ntc.sensor_ohm(ratio)
     print(f"sensor period     {sensor * 1e9:10.2f} ns")
     print(f"reference period  {reference * 1e9:10.2f} ns")
+    print(f"sensor counts     {sensor_count.periods:6d} periods {sensor_count.clocks:6d} clocks")
+    print(f"reference counts  {reference_count.periods:6d} periods {reference_count.clocks:6d} clocks")
+    print(f"ratio of counts   {counts.ratio(sensor_count, reference_count):10.5f}")
     print(f"ratio             {ratio:10.5f}")
     print(f"sensor            {resistance / 1e3:10.3f} kOhm ({arguments.sensor / 1e3:g} kOhm in the testbench, "
           f"{100 * (resistance / arguments.sensor - 1):+.3f} %)")

@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest layout signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay clean
+.PHONY: all venv test pytest layout signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform clean
 
 all: test
 
@@ -53,7 +53,7 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform
 
 record-sum-load: venv layout
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
@@ -77,6 +77,9 @@ record-crossings: venv layout
 
 record-comp-delay: venv layout
 	signoff sim signoff/ohmmeter.toml comp_delay --corner tt,ss_cold,ff_hot --out $(OUT)/comp_delay
+
+record-waveform: venv layout
+	signoff sim $(RECORDS) waveform --corner tt --out $(OUT)/waveform
 
 record-intercept-mismatch: venv layout
 	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch

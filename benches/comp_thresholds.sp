@@ -77,5 +77,10 @@ let idd_disabled_ua = supply_disabled * 1e6
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "idd_disabled_ua = $&idd_disabled_ua"
 echo "measure_failures = $&failures"
+
+* TRANSFER CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata thresholds.dat v(vo) v(xdut.prot_in) v(xdut.prot_out) v(pol)
 .endc
 .end

@@ -1,9 +1,9 @@
-"""Draws the datasheet curves from the last whole signoff run.
+"""Draws the datasheet curves from the last whole signoff run and the loop waveform record.
 
-Run from the project's root after `make test`:
+Run from the project's root after `make test` and `make record-waveform`:
     python3 doc/plots.py
-It reads build/signoff/ohmmeter/spec and writes doc/img/ratio_error.png and
-doc/img/period_residual.png, which are committed.
+It reads build/signoff/ohmmeter/spec and build/records/waveform and writes the PNG files
+under doc/img, which are committed.
 """
 
 import csv
@@ -13,11 +13,13 @@ import sys
 
 import matplotlib
 import matplotlib.ticker
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 SPEC = pathlib.Path("build/signoff/ohmmeter/spec")
+WAVEFORM = pathlib.Path("build/records/waveform/spec/waveform/tt/loop_waveform.dat")
 IMAGES = pathlib.Path("doc/img")
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_high_rc"]
 RATIO_ROWS = {"ratio_20k": 20, "ratio_50k": 50, "conversion": 60, "ratio_200k": 200}
@@ -64,10 +66,55 @@ def period_residual():
     figure.savefig(IMAGES / "period_residual.png")
 
 
+def table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def thresholds():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
+        data = table(SPEC / "comp_thresholds" / corner / "thresholds.dat")
+        time, vin, vout = data["time"], data["v(xdut.prot_in)"], data["v(xdut.prot_out)"]
+        rising = (time > 2e-6) & (time < 22e-6)
+        falling = (time > 24e-6) & (time < 44e-6)
+        axes.plot(vin[rising], vout[rising], color=colour, label=f"{corner}, input rising")
+        axes.plot(vin[falling], vout[falling], color=colour, linestyle="--", label=f"{corner}, input falling")
+    axes.set_xlabel("decision stage input (V)")
+    axes.set_ylabel("decision stage output (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "thresholds.png")
+
+
+def loop_waveform():
+    data = table(WAVEFORM)
+    time = (data["time"] - data["time"][0]) * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    upper.plot(time, data["v(xchip.vo)"], label="VO")
+    upper.plot(time, data["v(sum)"], label="SUM")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=8, loc="upper right")
+    upper.grid(True, alpha=0.3)
+    lower.plot(time, data["v(xchip.pol)"], label="POL")
+    lower.plot(time, data["v(drvs)"], label="DRVS")
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("V")
+    lower.legend(fontsize=8, loc="upper right")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "loop_waveform.png")
+
+
 def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     ratio_error(values())
     period_residual()
+    thresholds()
+    loop_waveform()
     return 0
 
 

@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest layout signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform clean
+.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform clean
 
 all: test
 
@@ -25,6 +25,11 @@ lock:
 # GDS of the drawn core under build/gds, never committed
 layout: venv
 	$(VENV)/bin/python layout/core.py
+
+# COUNTER THROUGH THE STOCK FLOW
+# results under build/flow, never committed
+flow:
+	bash flow/run.sh
 
 # TEST
 pytest: venv

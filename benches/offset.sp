@@ -21,5 +21,11 @@ meas tran vout avg v(out) from=4u to=5u
 meas tran vinp avg v(inp) from=4u to=5u
 let offset_mv = (vout - vinp)*1000
 echo "offset_mv = $&offset_mv"
+
+* op-amp supply, less the divider and the bench's bias current, which the bias block counts
+* among its outputs
+meas tran supply avg i(vsupply) from=4u to=5u
+let idd_ua = (-supply - (v(vdd)[0] - vinp)/2k)*1e6 - 10
+echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform clean
+.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop clean
 
 all: test
 
@@ -58,7 +58,7 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop
 
 record-sum-load: venv layout
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
@@ -85,6 +85,12 @@ record-comp-delay: venv layout
 
 record-waveform: venv layout
 	signoff sim $(RECORDS) waveform --corner tt --out $(OUT)/waveform
+
+record-counter-loop: venv layout
+	mkdir -p $(OUT)
+	iverilog -g2012 -o $(OUT)/counter_cosim.vvp records/counter_cosim.sv rtl/counter.sv
+	signoff sim $(RECORDS) counter_loop --corner tt --out $(OUT)/counter_loop
+	signoff sim $(RECORDS) counter_loop --corner tt --at rsens=1 --out $(OUT)/counter_loop_short
 
 record-intercept-mismatch: venv layout
 	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch

@@ -163,8 +163,13 @@ module counter #(
                             periods <= '0;
                             last_clocks <= '0;
                         end
-                        if (gate_close)
+                        // A gate that closes before its second edge holds no whole period, so
+                        // the oscillator has stopped, even with a gate shorter than the timeout.
+                        if (gate_close) begin
+                            error_timeout <= 1'b1;
+                            en <= 1'b0;
                             state <= FINISH;
+                        end
                     end
 
                     COUNT: begin

@@ -1,0 +1,16 @@
+# written by the model bench, signoff sim with command "python3 -m ohmmeter.model bench" at ff_hot on 2026-12-23, as its parameters.toml
+[parameters]
+capacitance_f = 8.91256e-12
+switch_high_ohm = 16.1946
+switch_low_ohm = 16.529
+vdd_v = 1.89
+vcm_v = 0.945506
+high_v = 1.39769
+low_v = 0.536971
+delay_high_s = 1.20811e-09
+delay_low_s = 9.57556e-10
+weight_high = 2.90525
+weight_low = 3.45987
+unity_rad_s = 440400000.0
+beta = 0.6568552378186878
+shunt_f = 1e-13

@@ -1,0 +1,16 @@
+# written by the model bench, signoff sim with command "python3 -m ohmmeter.model bench" at ss_cold on 2026-12-23, as its parameters.toml
+[parameters]
+capacitance_f = 1.1315e-11
+switch_high_ohm = 20.587
+switch_low_ohm = 15.8851
+vdd_v = 1.71
+vcm_v = 0.85425
+high_v = 1.28178
+low_v = 0.377449
+delay_high_s = 3.19333e-09
+delay_low_s = 2.94189e-09
+weight_high = 2.8621
+weight_low = 3.23295
+unity_rad_s = 287427000.0
+beta = 0.71126035460556
+shunt_f = 1e-13

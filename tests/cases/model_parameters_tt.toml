@@ -1,0 +1,16 @@
+# written by the model bench, signoff sim with command "python3 -m ohmmeter.model bench" at tt on 2026-12-23, as its parameters.toml
+[parameters]
+capacitance_f = 1.00801e-11
+switch_high_ohm = 17.9561
+switch_low_ohm = 15.6338
+vdd_v = 1.8
+vcm_v = 0.899731
+high_v = 1.34263
+low_v = 0.438012
+delay_high_s = 1.91611e-09
+delay_low_s = 1.70733e-09
+weight_high = 2.87825
+weight_low = 3.31105
+unity_rad_s = 371237000.0
+beta = 0.6845373510568799
+shunt_f = 1e-13

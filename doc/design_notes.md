@@ -139,3 +139,19 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **Two stubs on one transmission gate.** Both sides of each selector gate are signal nets, and met3 stubs on one finger stood 0.44 um apart. The high_d and low_d sides reach the outermost track on met2.
 - **Columns left behind by a resize.** Lengthening the VH preamp's loads to l = 0.5 moved their drain stripes by 0.15 um, and the high_a and high_b met3 columns, written as literal x values, then merged two via2 cuts into one longer than 0.2 um (KLayout via2.1a_b). The two columns moved with the stripes. The columns of a device whose length changes must be moved with it.
 - **Spacing and latch-up slips.** A via landing sat 0.11 um from a facing gate bar, so the last track moved 0.1 um away from the row. A PMOS in the decision stage and one in the VL chain lay more than 15 um from a well tap, which a tap column and a tap over each chain PMOS fixed. A PMOS source stub started on its tap and left the device open in LVS.
+
+## Model
+
+- **Intercept short by about 4.6 ns.** The model meets the model_period row at 50 kOhm (-0.26 % at tt, model bench), but against the intercept testbench at tt it is -4.08 / -2.57 / -1.34 / +0.32 ns off at 20 / 50 / 100 / 200 kOhm, a fixed time of about -4.6 ns and a slope error worth about 6 fF of shunt. Probing the 20 kOhm loop at tt showed the current reversing about 2.0 ns (VH) and 2.1 ns (VL) later on the VO ramp than the static trip level, g e and td predict. The ladder taps ride outward by 0.6 to 0.8 mV during the loop (about 0.4 ns of it), the op-amp's input error is 7 % above s/wu, and SUM jumps 41 mV at a reversal where the shunt alone gives 12 mV. This is the same loop time that comp_delay does not show (Comparator layout, above), and its cause is not found. The model's conversion over the sensor range is therefore pessimistic at 20 kOhm, and at ff_hot it lists misses that the ratio20k testbench does not show.
+- **Noise analysis that returned nothing.** `.noise` with a `lin 1` sweep gave no spectrum until its input source carried `ac 1`, and in that mode the spectrum sits in the current plot, not in a plot named noise1.
+- **Operating-point vectors lost.** Vectors of the operating point are gone once the transient runs, so the ladder levels are kept as ngspice variables with `set`.
+- **C read through the bottom plate.** Sensing intcap at its VO plate counted the bottom-plate parasitic into C. C now comes from a lone copy between its plates, as intcap_value reads it, and the SUM load from the current that C feeds into SUM in the wired loop.
+- **Comparator deck too slow.** Slow ramps over the whole swing cost 144 CPU-s a corner. Two fast slopes and ramps that slow down only near each window level give the same levels and g in 49 CPU-s.
+- **Convergence warnings taken as failures.** The bench first rejected ff_hot on "Dynamic gmin stepping failed", which ngspice follows with true gmin stepping that converges. Those warnings are now ignored, and a run that never converges still prints no values and fails.
+
+## Counter
+
+- **Gate with no edge.** With a gate shorter than the timeout, a gate that closed before its first OSC edge left the counter in its finish state with EN high, no flag and zero counts. The shipped parameters cannot reach it, because the 64 us timeout fires first. A gate that closes before its second edge now raises the timeout flag and drops EN.
+- **d_cosim port widths.** The Icarus shim of d_cosim passes at most 32 bits a Verilog port. A 72-bit output port never updated and a 33-bit one crashed, so the co-simulation wrapper has three output ports filled from one list in the deck.
+- **Digital node names.** ngspice reads node names without case, so EN and en were one node. Every digital node of the co-simulation deck carries a `d_` prefix.
+- **No d_pulse.** ngspice 45 has no d_pulse model, so reset and start come from PWL sources through an ADC bridge.

@@ -1,7 +1,7 @@
 """Draws the datasheet curves from the last whole signoff run and the loop waveform record.
 
 Run from the project's root after `make test` and `make record-waveform`:
-    python3 doc/plots.py
+    PYTHONPATH=. build/venv/bin/python doc/plots.py
 It reads build/signoff/ohmmeter/spec and build/records/waveform and writes the PNG files
 under doc/img, which are committed.
 """
@@ -14,6 +14,8 @@ import sys
 import matplotlib
 import matplotlib.ticker
 import numpy as np
+
+from ohmmeter import ntc
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -30,23 +32,46 @@ def values():
         return list(csv.DictReader(handle))
 
 
+def model_range(corner):
+    data = np.loadtxt(SPEC / "model" / corner / "range.txt", skiprows=2)
+    return data[:, 0], data[:, 1]
+
+
 def ratio_error(rows):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
         points = sorted((RATIO_ROWS[row["row"]], float(row["value"]))
                         for row in rows if row["row"] in RATIO_ROWS and row["where"] == corner)
-        axes.plot(*zip(*points), marker="o", label=corner)
+        axes.plot(*zip(*points), marker="o", linestyle="none", color=colour, label=corner)
+        resistance, error = model_range(corner)
+        axes.plot(resistance / 1e3, error, color=colour, linewidth=1)
     axes.axhspan(-1.5, 1.5, color="0.92", zorder=0)
     axes.set_xscale("log")
     axes.set_xticks([20, 50, 100, 200], ["20", "50", "100", "200"])
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("sensor (kOhm)")
     axes.set_ylabel("ratio error (% of reading)")
-    axes.set_ylim(-2, 2)
+    axes.set_ylim(-2.5, 2)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, title="points: transistors, lines: model", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "ratio_error.png")
+
+
+def conversion_range():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        resistance, error = model_range(corner)
+        celsius = [ntc.ntc_celsius(r) for r in resistance]
+        axes.plot(celsius, error, label=corner)
+    axes.axhspan(-1.5, 1.5, color="0.92", zorder=0)
+    axes.set_xlabel("NTC temperature (C), 100 kOhm at 25 C, B = 3950 K")
+    axes.set_ylabel("model ratio error (%)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "conversion_range.png")
 
 
 def period_residual():
@@ -113,6 +138,7 @@ def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
     ratio_error(values())
     period_residual()
+    conversion_range()
     thresholds()
     loop_waveform()
     return 0

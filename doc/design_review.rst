@@ -25,8 +25,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R3
      - A conversion run as the counter sequences it (two 0.5 ms gates) is 1.02 ms of loop and about 51 CPU-minutes per corner, more than CI's time on its own.
      - serious
-     - The CI conversion testbench switches SEL as the counter does but counts 4 whole periods per channel after 2 settling ones. The counter-in-the-loop run belongs to the counter, which is not built yet.
-     - conversion rows at every corner; CI prints its wall time
+     - The CI conversion testbench switches SEL as the counter does but counts 4 whole periods per channel after 2 settling ones. One conversion with the counter in the loop runs outside CI, through d_cosim with a 2048-clock gate.
+     - conversion rows at every corner; CI prints its wall time; ``make record-counter-loop`` (in the records)
    * - R4
      - The floating unselected drive pin (2 pF) follows the steps of SUM through its own resistor and adds +0.13 to +0.37 % on the 20 kOhm ratio.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The model formula was wrong (the C_R kick does not scale with the window, and the op-amp term lacked beta and the delay share), worth 0.5 to 0.7 % of the 1 % model row.
      - serious
      - T = 2 (R + Rsw) C (VH' - VL')/(VDD/2) - 4 R C_R + 4 td + (2 + 4/beta - 4g)/wu.
-     - model_period row, which belongs to the model; the model is not built yet and the row is pending
+     - model_period row at every corner (model bench, against the transistor loop at 50 kOhm)
    * - R6
      - The stability testbench had no valid operating point, because at DC the integrating capacitor is open and the op-amp rails.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A shorted or very low sensor lets the switches pull SUM to a rail, and the loop toggles at 100 to 300 MHz, draws 1 to 4 mA and aliases into plausible counts with no flag.
      - serious
      - The counter flags a period under 8 clocks, no edge within 64 us, or an overflow, and drops EN.
-     - ``make record-faulty-sensor`` shows what the analog loop does with 0 Ohm and 5 kOhm sensors; the counter's flags belong to the counter, which is not built yet
+     - ``make record-faulty-sensor`` shows what the analog loop does with 0 Ohm and 5 kOhm sensors; the counter testbench drives the recorded 17.5 ns period, a 5 kOhm sensor, a 7.5-clock period and a stopped OSC and checks each flag and the dropped EN (counter_failures row); ``make record-counter-loop`` runs a shorted sensor with the counter in the loop (in the records)
    * - R8
      - A railed VO pair can lose to a disturbed SUM pair during start-up and give an early spurious edge that would satisfy the first-edge rows.
      - minor

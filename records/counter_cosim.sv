@@ -1,3 +1,4 @@
+// Co-simulation wrapper of the counter for ngspice.
 `timescale 1ns/1ps
 
 // d_cosim maps bits in list order, and the Icarus shim passes at most 32 bits a port,

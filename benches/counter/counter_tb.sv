@@ -1,3 +1,4 @@
+// Self-checking testbench of the counter on OSC periods from the model.
 `timescale 1ps/1ps
 
 module counter_tb;

@@ -1,3 +1,4 @@
+// Reset testbench of the counter, counting unknown outputs.
 `timescale 1ps/1ps
 
 module reset_tb;

@@ -24,10 +24,12 @@ The comparator compares VO - g (SUM - VCM) with the window level in two differen
 
 The op-amp, the comparator, the integrating capacitor and the switches are drawn by one klayout.db script, `layout/core.py`, and are simulated from their extracted layouts. The bias and the ladder are schematics.
 
+The counter (`rtl/counter.sv`) runs on a 32 MHz clock. It sequences EN and SEL, counts the whole OSC periods inside a 0.5 ms gate on each input and the clocks between their first and last edge, and flags a stopped oscillator, a period under 8 clocks and an overflow. It goes through the stock OpenROAD flow on sky130hd (`flow/`). The Python package turns the four counts into the ratio, the sensor resistance and the NTC temperature, and `ohmmeter/model.py` models the period from block simulations at each corner.
+
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone at commit 4ead7c8 on 2026-12-23. In the loop rows the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
+Every figure below comes from one whole `.ci/run` in a fresh clone at commit 16b0d35 on 2026-12-23 (exit 0, 1897 s at 8 cores). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +44,18 @@ Every figure below comes from one whole `.ci/run` in a fresh clone at commit 4ea
 | first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | met |
 | bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | met |
 | supply current, 20 kOhm | below 500 uA | 466 uA | | | | | met |
-| model, ratio noise, counter and flow rows | | | | | | | pending, not built yet |
+| model against transistors, period at 50 kOhm | within 1 % | -0.26 % | -0.25 % | -0.34 % | -0.28 % | -0.33 % | met |
+| ratio noise of a 1 ms conversion, model (estimate) | below 0.02 % rms, stretch | 0.043 % | 0.040 % | 0.056 % | 0.038 % | 0.062 % | stretch, missed, pending |
+
+| logic row | limit | figure | status |
+|---|---|---|---|
+| counter testbench failures | 0 | 0 of 634 checks, 26 cases | met |
+| unknown counter outputs after reset, Icarus | 0 | 0 in 484 samples | met |
+| worst setup slack, slow and fast, 5 % derate, 32 MHz | at least 0 | 4.39 ns (slow) | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns (fast) | met |
+| routing, antenna and electrical violations after the stock flow | 0 | 0 | met |
+
+The three planted faults of the ohmmeter configuration (a bias start-up switch on the inverted enable, an op-amp bias unit wired to the comparator, a short-period check one clock short) each turn their row from met to failing, and the intcap configuration's layout fault fails its capacitance row.
 
 Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), no flip at a reversal and no odd 20 kOhm period at any corner, loop modulus margin 0.70 to 0.78 (at least 0.5), switch on-resistance 15.6 to 20.6 Ohm (at most 25). The sigma of g over 30 seeds is 0.21 / 0.35 on the VH preamp and 0.89 / 0.97 on the VL preamp at tt / ss_cold against 0.0233, missed and pending, and at ss_cold one seed never trips the VL preamp with SUM 10 mV below VCM. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
 
@@ -53,18 +66,21 @@ Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), 
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
 | switches | 71.0 x 60.1 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
+Everything still open is in `signoff/pending`, which CI prints, and CI ran 1897 s, past the 30 minutes it aims at. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the op-amp, comparator, intcap and switches into build/gds |
-| `make test` | the test command: builds the Python environment, runs the extractor's unit tests, draws the layout, runs `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending` and the wall time |
-| `make run RS=60k` | simulates one conversion on the schematic at tt and prints both periods, the ratio and the resistance and NTC temperature it implies |
+| `make test` | the test command: builds the Python environment, runs the Python package's unit tests, draws the layout, runs `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending` and the wall time |
+| `make run RS=60k` | simulates one conversion on the schematic at tt and prints both periods, the counts the counter would give, the ratio and the resistance and NTC temperature it implies |
+| `make flow` | runs the counter through the stock OpenROAD flow into build/flow and prints its slack and violations |
+| `python3 -m ohmmeter.counts SP SC RP RC` | ratio, resistance and NTC temperature from the counter's four counts |
+| `python3 -m ohmmeter.model range --parameters FILE` | the model's conversion error over 20 to 200 kOhm from a parameters file that the model testbench wrote, with every point beyond 1.5 % listed |
 | `make records` | the recorded runs outside CI |
 
-The project needs these tools on the machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, Python 3.11 with venv, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the system packages it uses and calls `make test`.
+The project needs these tools on the machine: ngspice 45 with its d_cosim library, the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with venv, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the system packages it uses and calls `make test`.
 
 ## Layout of the repository
 
@@ -73,8 +89,12 @@ The project needs these tools on the machine: ngspice 45, the sky130A PDK under 
 | `cells/` | one SPICE subcircuit a block (bias, ladder, switches, opamp, comparator, intcap) and the top cell `ohmmeter`, which only wires them |
 | `layout/` | `core.py`, the klayout.db script that draws the op-amp, comparator, intcap and switches |
 | `benches/` | the ngspice testbenches that signoff runs |
-| `ohmmeter/` | Python: period, ratio, intercept and start-up extraction from the testbench waveforms, NTC conversion, `make run` |
-| `tests/` | pytest tests of the extractor; `tests/cases/` holds the planted-fault patches |
+| `rtl/` | `counter.sv`, the period-ratio counter |
+| `flow/` | the counter's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
+| `benches/counter/` | the counter's self-checking and reset testbenches in Icarus, their stimulus from the model, and the command that runs them |
+| `benches/model/` | the decks that the model testbench runs at each corner |
+| `ohmmeter/` | Python: counts to ratio, resistance and NTC temperature, the model, extraction of the loop testbenches' waveforms, `make run` |
+| `tests/` | pytest tests of the Python package; `tests/cases/` holds the planted-fault patches and the model parameters that the counter testbench reads |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `records/` | configurations and decks of the recorded runs |
 | `doc/` | datasheet, design review, design notes, records, the scripts that draw the plots |

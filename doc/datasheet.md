@@ -1,8 +1,10 @@
 # interval-ohmmeter datasheet
 
-interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the ratio of two oscillator periods. The sensor and a 100 kOhm reference take turns as the timing resistor of one integrating relaxation oscillator on a 10 pF MIM capacitor, and a counter ratios the periods. The period is 2RC, 0.4 us at 20 kOhm to 4 us at 200 kOhm, and supply, capacitance and the comparator window cancel in the ratio. The figures of every specification row, and their status, are in the results table of the README. This page gives the pins, the conditions the figures hold under, and the curves.
+interval-ohmmeter converts the resistance of an off-chip NTC thermistor into counts. The sensor and a 100 kOhm reference take turns as the timing resistor of one integrating relaxation oscillator on a 10 pF MIM capacitor, and a counter on a 32 MHz clock counts whole oscillator periods over a 0.5 ms gate on each. The period is 2RC, 0.4 us at 20 kOhm to 4 us at 200 kOhm. Supply, capacitance and the comparator's window scale both periods alike, so the ratio of the two mean periods gives the sensor resistance with no trim. The analog core runs on the 1.8 V devices of sky130A and the counter is sky130_fd_sc_hd logic.
 
-## Pins
+A conversion takes just over 1 ms. The counter raises EN, selects the sensor, waits 16 us for start-up and two periods, counts over one gate, selects the reference, waits two periods, counts over a second gate and drops EN. The host computes the ratio and the resistance from the four counts (`python3 -m ohmmeter.counts`), and the NTC temperature from the resistance.
+
+## Pins of the analog core
 
 | pin | direction | function |
 |---|---|---|
@@ -14,6 +16,34 @@ interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the
 | SUM | inout | summing node, common end of both resistors |
 | OSC | output | oscillator output, one period per oscillator period |
 
+## Counter
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | 32 MHz clock |
+| rst_n | input | 1 | asynchronous reset, active low; must be released synchronously to clk |
+| start | input | 1 | starts a conversion from idle or after done |
+| osc | input | 1 | OSC of the core, asynchronous, through a two-flop synchronizer |
+| en, sel | output | 1 | EN and SEL of the core |
+| busy | output | 1 | a conversion is running |
+| done | output | 1 | the conversion has ended, with or without an error |
+| error | output | 1 | any of the three flags below |
+| error_overflow | output | 1 | a count would pass 16 bits |
+| error_timeout | output | 1 | no OSC edge within 64 us |
+| error_short | output | 1 | an OSC period shorter than 8 clocks (a shorted or very low sensor) |
+| sensor_periods, sensor_clocks | output | 16 each | whole sensor periods in the gate, and the clocks between their first and last edge |
+| reference_periods, reference_clocks | output | 16 each | the same for the reference |
+
+| parameter | default | meaning |
+|---|---|---|
+| GATE_CLOCKS | 16000 | gate length, 0.5 ms |
+| STARTUP_CLOCKS | 512 | start-up wait after EN rises, 16 us |
+| SETTLE_PERIODS | 2 | OSC periods waited after each change of SEL |
+| TIMEOUT_CLOCKS | 2048 | longest wait for an OSC edge, 64 us |
+| MIN_PERIOD_CLOCKS | 8 | shortest legal OSC period |
+
+The sensor reading is R = Rref (sensor_clocks / sensor_periods) / (reference_clocks / reference_periods). Each end of a gate is quantized to one clock, which is 0.006 % of a 0.5 ms gate. On an error the counter drops EN at once and raises done. The counts of a channel that finished before the error are kept.
+
 ## Operating conditions
 
 | parameter | value |
@@ -22,51 +52,112 @@ interval-ohmmeter converts the resistance of an off-chip NTC thermistor into the
 | temperature | 0 to 70 C |
 | sensor | 20 to 200 kOhm (about 10 to 60 C for a 100 kOhm, B = 3950 K part) |
 | reference | 100 kOhm |
-| SUM pin load | 2 pF, the value the figures assume; the intercept moves by about 0.9 ns per pF |
-| drive pin loads | 2 pF each |
-| shunt capacitance across each resistor | 0.1 pF in the figures; the two must match within 0.025 pF |
+| counter clock | 32 MHz |
 
-The shunt capacitance across a resistor couples each drive step into SUM and shortens every half period by 2 R C_R, whatever the window. It cancels in the ratio only if both resistors carry the same shunt, and each 0.025 pF of difference costs 0.5 % of reading in either direction (recorded run in the records). The board must therefore route the sensor and the reference alike, with their pads and traces symmetric about SUM.
+## Limits on the board
+
+| parameter | value | reason |
+|---|---|---|
+| SUM pin load | 2 pF, the value the figures assume | the intercept moves by about 0.9 ns per pF (records) |
+| drive pin loads | 2 pF each | |
+| shunt capacitance across each resistor | 0.1 pF in the figures, the two matched within 0.025 pF | each 0.025 pF of difference costs 0.5 % of reading (records) |
+
+The shunt capacitance across a resistor couples each drive step into SUM and shortens every half period by 2 R C_R, whatever the window. It cancels in the ratio only if both resistors carry the same shunt, so the board must route the sensor and the reference alike, with their pads and traces symmetric about SUM.
+
+## Specification
+
+Every figure is from the whole CI run at commit 16b0d35, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
+
+| row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | source | status |
+|---|---|---|---|---|---|---|---|---|
+| ratio error, 20 kOhm | within 1.5 % | +0.04 % | +0.42 % | -0.29 % | +1.35 % | -1.12 % | transistors, extracted | met |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.32 % | -0.32 % | transistors, extracted | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.03 % | +0.11 % | -0.16 % | +0.20 % | transistors, extracted | met |
+| conversion, 60 kOhm against 100 kOhm | within 1.5 % | -0.04 % | +0.06 % | -0.11 % | +0.22 % | -0.22 % | transistors, extracted | met |
+| intercept of period against R | within 3 ns | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns | transistors, extracted | missed at the crossings |
+| op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | extracted op-amp | met |
+| phase margin of the integrator loop | at least 55 deg | 80.1 deg | 79.8 deg | 73.1 deg | 66.9 deg | 85.0 deg | transistors, extracted | met |
+| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | transistors, extracted | met |
+| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | transistors, extracted | met |
+| bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | bias schematic | met |
+| supply current, 20 kOhm | below 500 uA | 466 uA | | | | | transistors, extracted | met |
+| model against transistors, period at 50 kOhm | within 1 % | -0.26 % | -0.25 % | -0.34 % | -0.28 % | -0.33 % | model and transistors | met |
+| ratio noise of a 1 ms conversion (stretch) | below 0.02 % rms | 0.043 % | 0.040 % | 0.056 % | 0.038 % | 0.062 % | model, an estimate from .noise | missed |
+| counter testbench failures | 0 | 0 of 634 checks | | | | | RTL in Icarus | met |
+| unknown counter outputs after reset | 0 | 0 in 484 samples | | | | | RTL in Icarus | met |
+| setup slack at 32 MHz, slow and fast, 5 % derate | at least 0 | 4.39 ns | | | | | routed counter | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns | | | | | routed counter | met |
+| routing, antenna and electrical violations | 0 | 0 | | | | | routed counter | met |
+
+The intercept misses at the two crossings because the loop delay of about 2 ns a crossing is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 809 cells on a die of 147 x 147 um.
+
+The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at tt, ss_cold and ss_cold with low R and C, 12 points between 20.0 and 21.1 kOhm at ff_hot (worst -1.61 %), and 62 points between 20.0 and 26.1 kOhm at ff_hot with high R and C (worst -2.13 %). The transistor loop at those corners reads -0.29 % and -1.12 % at 20 kOhm, because the model misses a fixed time of about 4.3 ns a period that the transistors show (error budget), so these listed points are the model's and not the circuit's.
 
 ## Error budget
 
-The budget is for the 20 kOhm ratio, where a fixed time per period weighs most. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed.
+The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at each corner, from block simulations of the whole CI run at commit 16b0d35.
 
-| term | share of the 1.5 % |
-|---|---|
-| residual intercept | 0.35 % |
-| slope-dependent delay | 0.30 % |
-| channel mismatch of switches and leakage | 0.10 % |
-| shunt-capacitance difference at its 0.025 pF limit | 0.50 % |
-| simulator accuracy | 0.05 % |
-| counter quantization | 0.01 % |
-| total | 1.31 % |
+| term per period | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C |
+|---|---|---|---|---|---|
+| switch on-resistance, 2 Rsw C | +0.34 ns | +0.44 ns | +0.27 ns | +0.34 ns | +0.34 ns |
+| loop delay at both crossings | +7.25 ns | +12.27 ns | +4.33 ns | +12.54 ns | +4.26 ns |
+| op-amp with the SUM load, less the weight g | -12.19 ns | -15.49 ns | -10.94 ns | -11.02 ns | -15.31 ns |
+| intercept from the model | -4.61 ns | -2.79 ns | -6.35 ns | +1.85 ns | -10.72 ns |
+| intercept of the transistor loop | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns |
+| loop time that the model misses | +4.05 ns | +4.66 ns | +4.29 ns | +4.16 ns | +4.29 ns |
 
-The residual intercept is the term the design does not hold yet: +6.01 ns with low R and C at ss_cold and -6.43 ns with high R and C at ff_hot are 1.35 % and 1.12 % of reading at 20 kOhm (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted), against the 0.35 % given here.
+The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing, and its cause is not found (design notes).
 
-## Block currents at tt
-
-| block | current | source |
+| term of the 20 kOhm ratio | figure | source |
 |---|---|---|
-| bias | 30.5 uA, outputs included | bias testbench |
-| comparator | 220 uA | comp_delay testbench (records) |
-| whole chip, 20 kOhm selected | 466 uA | supply testbench, whole CI run |
+| residual intercept | -0.29 to +0.42 % at the three corners, -1.12 and +1.35 % at the crossings | ratio20k, whole CI run at commit 16b0d35 |
+| channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels |
+| shunt-capacitance difference at its 0.025 pF limit | 0.5 % | records, shunt-capacitance mismatch |
+| simulator accuracy, half the tolerance and step | 0.002 % | records, half step |
+| counter quantization, one clock at each end of two 0.5 ms gates | 0.013 % at most | calculation |
+| noise of one conversion | 0.038 to 0.062 % rms | model, an estimate |
 
-The bias figure is from the schematic, the comparator and whole-chip figures with the drawn blocks extracted. The op-amp, the ladder, the switches and the resistor drive take the rest. Only the last line is a sign-off row.
+## Supply current
+
+| block | current at tt | source |
+|---|---|---|
+| bias, its 10 uA outputs included | 30.1 uA | bias testbench, schematic |
+| op-amp | 167.4 uA, mean of 30 seeds | offset testbench, extracted op-amp |
+| comparator, idle | 230.5 uA | comp_thresholds testbench, extracted comparator |
+| ladder, switches and resistor drive | 38 uA, the remainder | |
+| whole chip, 20 kOhm selected | 466 uA | supply testbench, extracted blocks |
+
+All figures are from the whole CI run at commit 16b0d35. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error over the sensor range at the five corners, from the ratio and conversion testbenches (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted, bias and ladder schematic). The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
+The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit 16b0d35. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period. The model lines fall below the points toward 20 kOhm by the loop time that the model misses.
+
+![Conversion error over the sensor range](img/conversion_range.png)
+
+The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit 16b0d35, model).
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 4ead7c8, op-amp, comparator, intcap and switches extracted, bias and ladder schematic). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 16b0d35, extracted). A flat line is a linear period, and its level is the intercept.
+
+![Decision-stage thresholds](img/thresholds.png)
+
+The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit 16b0d35, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
+
+![Loop waveform](img/loop_waveform.png)
+
+VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (records, loop waveform, extracted). SUM steps by about 40 mV at each reversal, mostly the drive step coupled through the resistor's shunt capacitance, and settles within 10 ns.
 
 ![Layout of the op-amp](img/layout_opamp.png)
 ![Layout of the comparator](img/layout_comparator.png)
 ![Layout of the switches](img/layout_switches.png)
 ![Layout of the integrating capacitor](img/layout_intcap.png)
 
-The four drawn blocks, from build/gds by doc/layout_images.py. The bias and the ladder are not drawn.
+The four drawn blocks of the analog core, from build/gds by doc/layout_images.py: op-amp 75.5 x 51.2 um, comparator 91.6 x 72.0 um, switches 71.0 x 60.1 um, intcap 109.9 x 51.5 um. The bias and the ladder are not drawn.
+
+![Layout of the counter](img/layout_counter.png)
+
+The counter after the stock OpenROAD flow on sky130hd, a die of 147 x 147 um (`make flow` in the whole CI run at commit 16b0d35).

@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e, with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make records` runs them all.
+These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells and the layout have not changed since), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make records` runs them all.
 
 ## Intercept over mismatch (`make record-intercept-mismatch`)
 
@@ -27,7 +27,7 @@ ratio20k at tt reads +0.036 % with equal 0.1 pF shunts (whole signoff run). With
 
 ## Faulty sensor (`make record-faulty-sensor`)
 
-With the sensor shorted the loop toggles with periods down to 17.5 ns and draws 2.00 mA, and with 5 kOhm the shortest period is 17.7 ns and the current 0.92 mA. Both are far below 8 clocks of 32 MHz (250 ns), the rule by which the counter is to flag a shorted sensor. The counter is not built yet, so the flag itself has not been run.
+With the sensor shorted the loop toggles with periods down to 17.5 ns and draws 2.00 mA, and with 5 kOhm the shortest period is 17.7 ns and the current 0.92 mA. Both are far below 8 clocks of 32 MHz (250 ns), the rule by which the counter flags a shorted sensor. The counter in the loop below shows the flag.
 
 ## Half step (`make record-half-step`)
 
@@ -51,3 +51,18 @@ comp_delay drives VO with ramps at the 20 kOhm and 200 kOhm slopes and times the
 | switch on-resistance, VDD / VSS | 17.6 / 14.4 Ohm | 18.3 / 18.1 Ohm |
 
 Every block works at both crossings, and every row that these testbenches carry is met there. The crossings of the passives against the transistors are corners of the sign-off configuration itself, so CI runs every row there.
+
+## Counter in the loop (`make record-counter-loop`)
+
+One conversion at tt with the counter in ngspice through d_cosim (Icarus, GATE_CLOCKS = 2048, a 32 MHz digital clock) and the transistor loop, EN and SEL returned to the chip through 1 kOhm and the 2 pF pins, at commit 0044079.
+
+| sensor | sensor counts | reference counts | ratio | flags | EN | wall time |
+|---|---|---|---|---|---|---|
+| 60 kOhm | 52 periods, 1979 clocks | 31 periods, 1967 clocks | 0.59979 (-0.035 %) | none, done | rises at 0.21 us, SEL at 82.0 us, falls at 148.2 us | 7 min |
+| 1 Ohm | 0, 0 | 0, 0 | | error_short, done | rises at 0.21 us, falls at 16.39 us | 52 min |
+
+The 60 kOhm reading lies within the quantization of a 2048-clock gate (about 0.05 % on the ratio). With the sensor shorted the loop toggles at about 57 MHz through the 16 us start-up, the first periods of the settling wait are under 8 clocks, and the counter raises error_short and drops EN at once (review cases R3 and R7). The shorted run is slow because the loop toggles so fast, and it shared the machine with a whole CI run.
+
+## Loop waveform (`make record-waveform`)
+
+VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run at commit 16b0d35. The period there is 396.8 ns.

@@ -232,6 +232,15 @@ def write_range(parameters, path):
     return resistances, errors
 
 
+def print_range(resistances, errors, prefix=""):
+    misses = np.abs(errors) > RANGE_LIMIT_PCT
+    worst = errors[np.argmax(np.abs(errors))]
+    print(f"{prefix}worst_error_pct = {worst:.4f}")
+    print(f"{prefix}misses = {int(np.count_nonzero(misses))}")
+    for resistance, error in zip(resistances[misses], errors[misses]):
+        print(f"note: {resistance:.0f} Ohm misses by {error:+.3f} %")
+
+
 # SIMULATIONS
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -385,9 +394,6 @@ def bench(arguments):
 
     ratio_noise = ratio_noise_pct(parameters, noise["noise_high_v"], noise["noise_low_v"],
                                   current_density)
-    misses = np.abs(errors) > RANGE_LIMIT_PCT
-    worst = errors[np.argmax(np.abs(errors))]
-
     print(f"period_error_pct = {100 * (modelled / measured - 1):.4f}")
     print(f"ratio_noise_pct = {ratio_noise:.5f}")
     print("note: ratio_noise_pct is an estimate, from .noise of each block at its operating "
@@ -408,23 +414,15 @@ def bench(arguments):
     for name, value in (("high", noise["noise_high_v"]), ("low", noise["noise_low_v"])):
         jitter = crossing_jitter_s(LOOP_SENSOR_OHM, parameters, value)
         print(f"crossing_jitter_{name}_ns = {jitter * 1e9:.4f}")
-    print(f"range_worst_error_pct = {worst:.4f}")
-    print(f"range_misses = {int(np.count_nonzero(misses))}")
-    for resistance, error in zip(resistances[misses], errors[misses]):
-        print(f"note: {resistance:.0f} Ohm misses by {error:+.3f} %")
+    print_range(resistances, errors, "range_")
     return 0
 
 
 def conversion(arguments):
     parameters = read_parameters(arguments.parameters)
     resistances, errors = conversion_range(parameters)
-    misses = np.abs(errors) > RANGE_LIMIT_PCT
-    worst = errors[np.argmax(np.abs(errors))]
     print(f"points = {len(resistances)}")
-    print(f"worst_error_pct = {worst:.4f}")
-    print(f"misses = {int(np.count_nonzero(misses))}")
-    for resistance, error in zip(resistances[misses], errors[misses]):
-        print(f"{resistance:.0f} Ohm {error:+.3f} %")
+    print_range(resistances, errors)
     return 0
 
 

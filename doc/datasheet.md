@@ -117,6 +117,8 @@ The model takes C, the switch resistances, the trip levels, the fixed loop delay
 | counter quantization, one clock at each end of two 0.5 ms gates | 0.013 % at most | calculation |
 | noise of one conversion | 0.038 to 0.062 % rms | model, an estimate |
 
+The noise line is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model testbench takes the decision noise of each preamp and the noise density on SUM from .noise at the operating point of each crossing, and treats every crossing's error as staying in the later edges. It misses the stretch target of 0.02 %, mostly from the preamps, whose gain from VO of 0.5 to 0.9 leaves 2.7 to 4.1 mV rms referred to VO at tt. The kit's res_high_po gives exactly 4kTR in .noise (a lone resistor in the same testbench), so the ladder's and the bias's poly resistors are not silent.
+
 ## Supply current
 
 | block | current at tt | source |

@@ -66,16 +66,16 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The stability testbench returned the resistors to VCM, so no resistor current flowed and the output stage kept its full current. In the running loop at ss_cold with 20 kOhm the second stage loses about 43 uA to the resistor.
      - serious
      - The stability testbench holds POL with a bench source and returns the sensor through the switches to VDD and to VSS, and to a bench VCM, at 20 and 200 kOhm, with the resistor current carried by the 1 GH inductor. It reports the lowest margin of the six cases.
-     - phase_margin row at every corner (whole CI run at commit 16b0d35, drawn blocks extracted: 66.9 deg at ss_cold with low R and C, the worst corner)
+     - phase_margin row at every corner (whole CI run at commit 8863016, drawn blocks extracted: 66.9 deg at ss_cold with low R and C, the worst corner)
    * - S3
      - Nothing showed that the decision stage keeps its inverted window. If its input swing stays inside the first trigger's thresholds, every row can still pass while the stage acts as a plain Schmitt trigger.
      - serious
      - The comp_thresholds testbench drives VO with slow rising and falling ramps through 1 kOhm and reads the decision stage's thresholds on its real input swing. A project row holds the window below -0.02 V at every corner.
-     - proteretic_window row (whole CI run at commit 16b0d35, extracted comparator: -0.039 V at ss_cold, the worst corner)
+     - proteretic_window row (whole CI run at commit 8863016, extracted comparator: -0.039 V at ss_cold, the worst corner)
    * - S4
      - The intercept relies on cancelling about 30 ns through the weight g, and mismatch of the preamp tails moves g by about 2 % at 1 sigma, about 2 ns at 3 sigma, with no mismatch run of g.
      - serious
-     - The case holds and is not fixed. On the drawn comparator, comp_weight over 30 seeds gives sigmas of g of 0.21 / 0.35 (VH preamp) and 0.89 / 0.97 (VL preamp) at tt / ss_cold (whole CI run at commit 16b0d35, extracted). The model moves the intercept by 5.4 ns at tt and 7.0 ns at ss_cold per unit of g of one preamp, which turns those sigmas into 14.9 and 21.4 ns at 3 sigma. The intercept testbench over 30 seeds spreads by only 6.0 ns at tt and 9.2 ns at ss_cold at 3 sigma (records at commit ade816e, extracted), so the static g overstates its spread in the running loop, and both are far beyond 3 ns.
+     - The case holds and is not fixed. On the drawn comparator, comp_weight over 30 seeds gives sigmas of g of 0.21 / 0.35 (VH preamp) and 0.89 / 0.97 (VL preamp) at tt / ss_cold (whole CI run at commit 8863016, extracted). The model moves the intercept by 5.4 ns at tt and 7.0 ns at ss_cold per unit of g of one preamp, which turns those sigmas into 14.9 and 21.4 ns at 3 sigma. The intercept testbench over 30 seeds spreads by only 6.0 ns at tt and 9.2 ns at ss_cold at 3 sigma (records at commit ade816e, extracted), so the static g overstates its spread in the running loop, and both are far beyond 3 ns.
      - weight_mismatch_high and weight_mismatch_low rows at tt and ss_cold (missed, pending); the model testbench prints the intercept per unit of g at every corner; ``make record-intercept-mismatch`` (in the records)
 
 Review of the revised comparator and budget

@@ -163,7 +163,7 @@ module counter #(
                             periods <= '0;
                             last_clocks <= '0;
                         end
-                        // A gate that closes before its second edge holds no whole period, so
+                        // A gate that closes before its first edge holds no whole period, so
                         // the oscillator has stopped, even with a gate shorter than the timeout.
                         if (gate_close) begin
                             error_timeout <= 1'b1;

@@ -29,7 +29,7 @@ The counter (`rtl/counter.sv`) runs on a 32 MHz clock. It sequences EN and SEL, 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone at commit 16b0d35 on 2026-12-23 (exit 0, 1897 s at 8 cores). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
+Every figure below comes from one whole `.ci/run` in a fresh clone at commit 8863016 on 2026-12-23 (exit 0, 1780 s at 8 cores). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), 
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
 | switches | 71.0 x 60.1 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints, and CI ran 1897 s, past the 30 minutes it aims at. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
+Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
 
 ## Use
 

@@ -66,7 +66,7 @@ The shunt capacitance across a resistor couples each drive step into SUM and sho
 
 ## Specification
 
-Every figure is from the whole CI run at commit 16b0d35, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
+Every figure is from the whole CI run at commit 8863016, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The model gives the conversion error over the whole sensor range at every corner
 
 ## Error budget
 
-The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at each corner, from block simulations of the whole CI run at commit 16b0d35.
+The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at each corner, from block simulations of the whole CI run at commit 8863016.
 
 | term per period | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The model takes C, the switch resistances, the trip levels, the fixed loop delay
 
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|
-| residual intercept | -0.29 to +0.42 % at the three corners, -1.12 and +1.35 % at the crossings | ratio20k, whole CI run at commit 16b0d35 |
+| residual intercept | -0.29 to +0.42 % at the three corners, -1.12 and +1.35 % at the crossings | ratio20k, whole CI run at commit 8863016 |
 | channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels |
 | shunt-capacitance difference at its 0.025 pF limit | 0.5 % | records, shunt-capacitance mismatch |
 | simulator accuracy, half the tolerance and step | 0.002 % | records, half step |
@@ -129,25 +129,25 @@ The noise line is an estimate, because ngspice has no periodic noise analysis an
 | ladder, switches and resistor drive | 38 uA, the remainder | |
 | whole chip, 20 kOhm selected | 466 uA | supply testbench, extracted blocks |
 
-All figures are from the whole CI run at commit 16b0d35. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA.
+All figures are from the whole CI run at commit 8863016. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit 16b0d35. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period. The model lines fall below the points toward 20 kOhm by the loop time that the model misses.
+The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit 8863016. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period. The model lines fall below the points toward 20 kOhm by the loop time that the model misses.
 
 ![Conversion error over the sensor range](img/conversion_range.png)
 
-The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit 16b0d35, model).
+The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit 8863016, model).
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 16b0d35, extracted). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 8863016, extracted). A flat line is a linear period, and its level is the intercept.
 
 ![Decision-stage thresholds](img/thresholds.png)
 
-The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit 16b0d35, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
+The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit 8863016, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
 
 ![Loop waveform](img/loop_waveform.png)
 
@@ -162,4 +162,4 @@ The four drawn blocks of the analog core, from build/gds by doc/layout_images.py
 
 ![Layout of the counter](img/layout_counter.png)
 
-The counter after the stock OpenROAD flow on sky130hd, a die of 147 x 147 um (`make flow` in the whole CI run at commit 16b0d35).
+The counter after the stock OpenROAD flow on sky130hd, a die of 147 x 147 um (`make flow` in the whole CI run at commit 8863016).

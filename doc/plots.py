@@ -16,6 +16,7 @@ import matplotlib.ticker
 import numpy as np
 
 from ohmmeter import ntc
+from ohmmeter.waveform import read_wrdata
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -30,6 +31,12 @@ RATIO_ROWS = {"ratio_20k": 20, "ratio_50k": 50, "conversion": 60, "ratio_200k": 
 def values():
     with open(SPEC / "values.csv") as handle:
         return list(csv.DictReader(handle))
+
+
+def finish(figure, axes, name, **legend):
+    axes.legend(**{"fontsize": 7, **legend})
+    figure.tight_layout()
+    figure.savefig(IMAGES / name)
 
 
 def model_range(corner):
@@ -54,9 +61,7 @@ def ratio_error(rows):
     axes.set_ylabel("ratio error (% of reading)")
     axes.set_ylim(-2.5, 2)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, title="points: transistors, lines: model", title_fontsize=7)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "ratio_error.png")
+    finish(figure, axes, "ratio_error.png", title="points: transistors, lines: model", title_fontsize=7)
 
 
 def conversion_range():
@@ -69,9 +74,7 @@ def conversion_range():
     axes.set_xlabel("NTC temperature (C), 100 kOhm at 25 C, B = 3950 K")
     axes.set_ylabel("model ratio error (%)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "conversion_range.png")
+    finish(figure, axes, "conversion_range.png")
 
 
 def period_residual():
@@ -86,22 +89,13 @@ def period_residual():
     axes.set_xlabel("sensor (kOhm)")
     axes.set_ylabel("period less slope x R (ns)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "period_residual.png")
-
-
-def table(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    finish(figure, axes, "period_residual.png", fontsize=8)
 
 
 def thresholds():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
-        data = table(SPEC / "comp_thresholds" / corner / "thresholds.dat")
+        data = read_wrdata(SPEC / "comp_thresholds" / corner / "thresholds.dat")
         time, vin, vout = data["time"], data["v(xdut.prot_in)"], data["v(xdut.prot_out)"]
         rising = (time > 2e-6) & (time < 22e-6)
         falling = (time > 24e-6) & (time < 44e-6)
@@ -110,13 +104,11 @@ def thresholds():
     axes.set_xlabel("decision stage input (V)")
     axes.set_ylabel("decision stage output (V)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "thresholds.png")
+    finish(figure, axes, "thresholds.png")
 
 
 def loop_waveform():
-    data = table(WAVEFORM)
+    data = read_wrdata(WAVEFORM)
     time = (data["time"] - data["time"][0]) * 1e9
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     upper.plot(time, data["v(xchip.vo)"], label="VO")

@@ -155,3 +155,15 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **d_cosim port widths.** The Icarus shim of d_cosim passes at most 32 bits a Verilog port. A 72-bit output port never updated and a 33-bit one crashed, so the co-simulation wrapper has three output ports filled from one list in the deck.
 - **Digital node names.** ngspice reads node names without case, so EN and en were one node. Every digital node of the co-simulation deck carries a `d_` prefix.
 - **No d_pulse.** ngspice 45 has no d_pulse model, so reset and start come from PWL sources through an ADC bridge.
+
+## Counter flow
+
+- **OSC unconstrained.** The bound on the OSC wire into the synchronizer was timed, but check_setup still reported a missing input delay and an unconstrained endpoint, because OSC had no clock reference. A zero input delay on OSC now gives the bound its start point, and the flow script fails on any check_setup warning.
+- **Unannotated nets that are not nets.** report_parasitic_annotation lists the clock tree's dummy loads as unannotated, and they drive no net. The script checks each listed pin's net in the database and fails only on a net with loads.
+- **One extraction corner.** The platform's OpenRCX rules have a single nominal corner, so each timing session extracts the routed design again and scales R and C by 1.1 at the slow corner and 0.9 at the fast one.
+- **Empty DRC report.** A clean detailed route leaves its DRC report empty, so the script accepts an empty report only when the route log's last violation count is 0.
+
+## Planted faults and testbench slips
+
+- **Miller-capacitor fault not kept.** A smaller Miller capacitor in the op-amp's schematic and layout was tried as the fault that moves a model figure. At 9 x 9 um and 14 x 14 um, the strap drawn for the 19 x 19 um capacitor was left unconnected, the extracted op-amp had a floating net, and opamp_ac found no crossover. That is a layout slip and not a circuit slip, so the model fault is a bias output unit wired to the comparator instead. It halves the op-amp's wu in the model and fails ratio_20k.
+- **Op-amp current read with the bench divider.** The offset testbench's first supply figure was 617 uA at tt, because the 4 kOhm divider that sets INP draws 450 uA from the same source. The divider current and the 10 uA bench bias are now subtracted, which leaves 167 uA (mean of 30 seeds in the whole CI run at commit 8863016, extracted op-amp).

@@ -25,6 +25,7 @@ from .waveform import WaveformError, crossings, column, read_wrdata
 
 REFERENCE_OHM = 100e3
 LOOP_SENSOR_OHM = 50e3
+SECOND_SENSOR_OHM = 20e3   # second transistor point, for the loop's own intercept
 SHUNT_F = 0.1e-12          # across each external resistor, as in the loop testbenches
 INTERCEPT_OHM = (20e3, 50e3, 100e3, 200e3)
 RANGE_LOW_OHM = 20e3
@@ -34,7 +35,7 @@ RANGE_LIMIT_PCT = 1.5
 GATE_S = 0.5e-3
 CLOCK_HZ = 32e6
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "model"
-SIMULATIONS_AT_ONCE = 3
+SIMULATIONS_AT_ONCE = 2
 BOLTZMANN = 1.380649e-23
 
 
@@ -57,6 +58,12 @@ class Parameters:
     weight_low: float
     unity_rad_s: float         # op-amp unity-gain frequency with its real load
     beta: float                # C/(C + Csum)
+    ride_high_s: float         # trip time that the tap ride hides from the delay deck, VH crossing
+    ride_low_s: float
+    lead_high_s: float         # settled ride of VCM toward VH per unit slope
+    lead_low_s: float
+    tap_time_high_s: float     # time constant of the VCM tap's ride
+    tap_time_low_s: float
     shunt_f: float = SHUNT_F
 
     def __post_init__(self):
@@ -92,7 +99,8 @@ def period_terms_s(resistance_ohm, parameters):
     A time t lost at a crossing also overshoots VO by t times the approaching slope, which the
     leaving ramp must undo, so a crossing counts 1 + s_in/s_out times its delay. An input error
     s/wu on SUM lowers the drive by that much during a ramp, and reverses through beta at each
-    crossing, where the preamp's weight g trips it early by g s/wu.
+    crossing, where the preamp's weight g trips it early by g s/wu. The ride term is the part of
+    the comparator's delay that its deck does not show (see tap_ride_s).
     """
     if resistance_ohm <= 0:
         raise ModelError("the resistance must be positive")
@@ -112,12 +120,21 @@ def period_terms_s(resistance_ohm, parameters):
     shunt = -p.shunt_f * p.vdd_v / p.capacitance_f * (1 / falling + 1 / rising)
 
     delay = at_high * p.delay_high_s + at_low * p.delay_low_s
+    ride = at_high * p.ride_high_s + at_low * p.ride_low_s
+
+    # SUM rides on VCM, so at each trip C holds r (1/s_in + 1/s_out) less than VO's swing
+    ramp_up = swing / rising
+    ramp_down = swing / falling
+    tap = -(loop_ride_v(p.lead_high_s, p.tap_time_high_s, rising, ramp_up)
+            * (1 / rising + 1 / falling)
+            + loop_ride_v(p.lead_low_s, p.tap_time_low_s, falling, ramp_down)
+            * (1 / falling + 1 / rising))
     ramps = swing * (1 / drive_high + 1 / drive_low)
     turns = (at_high * (1 / p.beta - p.weight_high)
                   + at_low * (1 / p.beta - p.weight_low))
     opamp = (ramps + turns) / p.unity_rad_s
     return {"resistor": resistor, "switch": switch, "shunt": shunt, "delay": delay,
-            "opamp": opamp}
+            "ride": ride, "tap": tap, "opamp": opamp}
 
 
 def period_s(resistance_ohm, parameters):
@@ -136,6 +153,59 @@ def intercept_per_weight_s(parameters, resistance_ohm=LOOP_SENSOR_OHM):
     at_high = 1.0 + rising / falling
     at_low = 1.0 + falling / rising
     return -0.5 * (at_high + at_low) / parameters.unity_rad_s
+
+
+def tap_ride_s(weight, ride_fast_v, ride_slow_v, fast_v_s, slow_v_s):
+    """Delay that the VCM tap's ride takes off a crossing in the comparator's deck.
+
+    VO couples into VCM through the comparator's wiring and gates, and the tap's resistance
+    holds it, so VCM rides ahead of the ramp by r(s), nearly in proportion to the slope s. The
+    deck holds SUM on a bench source, so the preamp sees g r(s) more input and trips early,
+    while in the loop the op-amp holds SUM on VCM and the preamp never sees it. The delay is
+    fitted as a line in s, so the share that the ride hides is
+
+        t_ride = g (r(s_fast) - r(s_slow)) / (s_fast - s_slow)
+
+    with r taken toward the level being approached (positive for VH, negative for VL, so pass
+    the VL ride with its sign turned).
+    """
+    if fast_v_s <= slow_v_s or slow_v_s <= 0:
+        raise ModelError("the fast slope must exceed the slow one, both positive")
+    return weight * (ride_fast_v - ride_slow_v) / (fast_v_s - slow_v_s)
+
+
+def loop_ride_v(lead_s, tap_time_s, slope_v_s, ramp_s):
+    """Ride of VCM toward the level at the end of a loop ramp.
+
+    The tap settles toward lead s on each ramp with its own time constant tau and turns with
+    the ramp, so in steady state it reaches
+
+        r = lead s tanh(T / (2 tau))
+
+    at the end of a ramp of length T.
+    """
+    if tap_time_s <= 0:
+        return lead_s * slope_v_s
+    return lead_s * slope_v_s * math.tanh(ramp_s / (2 * tap_time_s))
+
+
+def tap_time_s(lead_s, loop_ride, slope_v_s, ramp_s):
+    """Tap time constant that makes loop_ride_v give the ride seen on a bench triangle."""
+    settled = lead_s * slope_v_s
+    if settled <= 0 or loop_ride <= 0:
+        raise ModelError("the tap's ride must lead the ramp on both the slow ramp and the "
+                         "triangle")
+    if loop_ride >= settled:
+        return 0.0
+    return ramp_s / (2 * math.atanh(loop_ride / settled))
+
+
+def two_point_intercept_s(resistances_ohm, periods_s):
+    """Intercept of the line through two (R, T) points."""
+    (r1, r2), (t1, t2) = resistances_ohm, periods_s
+    if r1 == r2:
+        raise ModelError("the two resistances must differ")
+    return (r2 * t1 - r1 * t2) / (r2 - r1)
 
 
 def ratio_error_pct(sensor_ohm, parameters, reference_ohm=REFERENCE_OHM):
@@ -330,28 +400,38 @@ def bench(arguments):
     except (KeyError, ValueError) as error:
         raise ModelError(f"the signoff environment is incomplete: {error}") from error
     root = Path(__file__).resolve().parent.parent
-    nominal = 2 * LOOP_SENSOR_OHM * 10e-12
-    settle = 100e-9 + 3e-6
-    common = {"HEADER": header, "NETLIST": netlist, "ROOT": root,
-              "SENSOR": f"{LOOP_SENSOR_OHM:g}", "SHUNT": f"{SHUNT_F:g}",
-              "STOP": f"{settle + 8 * nominal * 1.15:.4g}", "TEMP": f"{temperature:g}"}
-    decks = {
-        "integrator_ac": ("integrator_ac.sp",
-                          ["switch_high_ohm", "switch_low_ohm", "sum_v", "capacitance_f",
-                           "sum_load_f", "unity_rad_s"]),
+    common = {"HEADER": header, "NETLIST": netlist, "ROOT": root, "SHUNT": f"{SHUNT_F:g}",
+              "TEMP": f"{temperature:g}", "SENSOR": f"{LOOP_SENSOR_OHM:g}"}
+
+    # transistor loops
+    # The 20 kOhm loop settles in about 1 us, so it starts counting earlier.
+    settles = {LOOP_SENSOR_OHM: 100e-9 + 3e-6, SECOND_SENSOR_OHM: 100e-9 + 1.5e-6}
+    loops = {}
+    for resistance, settle in settles.items():
+        name = "loop" if resistance == LOOP_SENSOR_OHM else f"loop_{resistance / 1e3:g}k"
+        stop = settle + 8 * 2 * resistance * 10e-12 * 1.15
+        loops[name] = (resistance, settle, {"SENSOR": f"{resistance:g}", "STOP": f"{stop:.4g}",
+                                            "DATA": f"{name}.dat"})
+
+    decks = {name: ("loop.sp", [], extra) for name, (_, _, extra) in loops.items()}
+    decks.update({
         "comparator": ("comparator.sp",
                        ["high_v", "low_v", "delay_high_s", "delay_low_s", "weight_high",
-                        "weight_low", "measure_failures"]),
+                        "weight_low", "ride_high_fast_v", "ride_high_slow_v", "ride_low_fast_v",
+                        "ride_low_slow_v", "ride_high_loop_v", "ride_low_loop_v",
+                        "triangle_half_s", "fast_slope", "slow_slope", "measure_failures"], {}),
+        "integrator_ac": ("integrator_ac.sp",
+                          ["switch_high_ohm", "switch_low_ohm", "sum_v", "capacitance_f",
+                           "sum_load_f", "unity_rad_s"], {}),
         "noise": ("noise.sp",
                   ["poly_ohm", "poly_noise_ratio", "noise_high_v", "noise_low_v",
-                   "sum_density_high", "sum_density_low"]),
-        "loop": ("loop.sp", []),
-    }
+                   "sum_density_high", "sum_density_low"], {}),
+    })
     results = {}
     with concurrent.futures.ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
-        futures = {name: pool.submit(run_deck, name, fill(template, common), directory,
-                                     expected)
-                   for name, (template, expected) in decks.items()}
+        futures = {name: pool.submit(run_deck, name, fill(template, {**common, **extra}),
+                                     directory, expected)
+                   for name, (template, expected, extra) in decks.items()}
         errors = []
         for name, future in futures.items():
             try:
@@ -363,6 +443,7 @@ def bench(arguments):
 
     ac = results["integrator_ac"]
     comparator = results["comparator"]
+    fast, slow = comparator["fast_slope"], comparator["slow_slope"]
     parameters = Parameters(
         capacitance_f=ac["capacitance_f"],
         switch_high_ohm=ac["switch_high_ohm"],
@@ -377,10 +458,30 @@ def bench(arguments):
         weight_low=comparator["weight_low"],
         unity_rad_s=ac["unity_rad_s"],
         beta=ac["capacitance_f"] / (ac["capacitance_f"] + ac["sum_load_f"]),
+        ride_high_s=tap_ride_s(comparator["weight_high"], comparator["ride_high_fast_v"],
+                               comparator["ride_high_slow_v"], fast, slow),
+        ride_low_s=tap_ride_s(comparator["weight_low"], -comparator["ride_low_fast_v"],
+                              -comparator["ride_low_slow_v"], fast, slow),
+        lead_high_s=comparator["ride_high_slow_v"] / slow,
+        lead_low_s=-comparator["ride_low_slow_v"] / slow,
+        tap_time_high_s=tap_time_s(comparator["ride_high_slow_v"] / slow,
+                                   comparator["ride_high_loop_v"], fast,
+                                   comparator["triangle_half_s"]),
+        tap_time_low_s=tap_time_s(-comparator["ride_low_slow_v"] / slow,
+                                  -comparator["ride_low_loop_v"], fast,
+                                  comparator["triangle_half_s"]),
     )
     write_parameters(parameters, directory / "parameters.toml")
 
-    measured, count = loop_period_s(directory / "loop.dat", vdd, settle)
+    measured = {}
+    for name, (resistance, settle, extra) in loops.items():
+        measured[resistance] = loop_period_s(directory / extra["DATA"], vdd, settle)
+    resistances_ohm = (SECOND_SENSOR_OHM, LOOP_SENSOR_OHM)
+    loop_intercept = two_point_intercept_s(
+        resistances_ohm, [measured[resistance][0] for resistance in resistances_ohm])
+    model_intercept = two_point_intercept_s(
+        resistances_ohm, [period_s(resistance, parameters) for resistance in resistances_ohm])
+    measured, count = measured[LOOP_SENSOR_OHM]
     modelled = period_s(LOOP_SENSOR_OHM, parameters)
     terms = period_terms_s(LOOP_SENSOR_OHM, parameters)
     resistances, errors = write_range(parameters, directory / "range.txt")
@@ -406,6 +507,12 @@ def bench(arguments):
     print(f"sum_load_f = {ac['sum_load_f']:.6g}")
     for name, value in terms.items():
         print(f"term_{name}_ns = {value * 1e9:.4f}")
+    print(f"intercept_gap_ns = {(model_intercept - loop_intercept) * 1e9:.4f}")
+    print(f"loop_intercept_20k_50k_ns = {loop_intercept * 1e9:.4f}")
+    print(f"model_intercept_20k_50k_ns = {model_intercept * 1e9:.4f}")
+    for name in ("ride_high_fast_v", "ride_high_slow_v", "ride_low_fast_v", "ride_low_slow_v",
+                 "ride_high_loop_v", "ride_low_loop_v"):
+        print(f"{name} = {comparator[name]:.6g}")
     print(f"intercept_ns = {intercept_s(parameters) * 1e9:.4f}")
     print(f"intercept_per_weight_ns = {intercept_per_weight_s(parameters) * 1e9:.4f}")
     for name in ("noise_high_v", "noise_low_v", "poly_noise_ratio"):

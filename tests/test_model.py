@@ -6,7 +6,8 @@ import pytest
 from ohmmeter.model import (ModelError, Parameters, conversion_range, crossing_jitter_s,
                             intercept_s, main, period_s, period_terms_s, printed_values,
                             ratio_error_pct, ratio_noise_pct, read_parameters,
-                            simulation_faults, write_parameters)
+                            simulation_faults, tap_ride_s, two_point_intercept_s,
+                            write_parameters)
 
 VDD = 1.8
 C = 10e-12
@@ -16,7 +17,8 @@ def ideal(**changes):
     values = dict(capacitance_f=C, switch_high_ohm=0.0, switch_low_ohm=0.0, vdd_v=VDD,
                   vcm_v=VDD / 2, high_v=0.75 * VDD, low_v=0.25 * VDD, delay_high_s=0.0,
                   delay_low_s=0.0, weight_high=0.0, weight_low=0.0, unity_rad_s=math.inf,
-                  beta=1.0, shunt_f=0.0)
+                  beta=1.0, shunt_f=0.0, ride_high_s=0.0, ride_low_s=0.0, lead_high_s=0.0,
+                  lead_low_s=0.0, tap_time_high_s=0.0, tap_time_low_s=0.0)
     values.update(changes)
     return Parameters(**values)
 
@@ -95,6 +97,38 @@ def test_terms_add_up_and_intercept_is_fixed():
     assert intercept_s(p) == pytest.approx(8e-9 + 2 * 20 * C - 4 * 20 * 0.1e-12, rel=1e-9)
     slope = (period_s(200e3, p) - period_s(20e3, p)) / 180e3
     assert period_s(20e3, p) - slope * 20e3 == pytest.approx(intercept_s(p), rel=1e-6)
+
+
+def test_ride_counts_like_a_delay():
+    ridden = period_s(50e3, ideal(ride_high_s=1e-9, ride_low_s=0.5e-9))
+    delayed = period_s(50e3, ideal(delay_high_s=1e-9, delay_low_s=0.5e-9))
+    assert ridden == pytest.approx(delayed, rel=1e-12)
+    assert ridden - period_s(50e3, ideal()) == pytest.approx(3e-9, rel=1e-9)
+    assert period_terms_s(50e3, ideal(ride_high_s=1e-9))["ride"] == pytest.approx(2e-9)
+
+
+def test_tap_ride_of_a_ride_in_proportion_to_slope():
+    # a ride of 0.5 ns times the slope, seen through g = 3, hides 1.5 ns of delay
+    fast, slow = 4.5e6, 0.45e6
+    hidden = tap_ride_s(3.0, 0.5e-9 * fast, 0.5e-9 * slow, fast, slow)
+    assert hidden == pytest.approx(1.5e-9, rel=1e-9)
+    assert tap_ride_s(3.0, 0.5e-9 * slow, 0.5e-9 * fast, fast, slow) < 0
+
+
+def test_tap_ride_needs_ordered_slopes():
+    with pytest.raises(ModelError):
+        tap_ride_s(3.0, 1e-3, 1e-4, 0.45e6, 4.5e6)
+    with pytest.raises(ModelError):
+        tap_ride_s(3.0, 1e-3, 1e-4, 4.5e6, 0.0)
+
+
+def test_two_point_intercept():
+    # 2 R C plus 3 ns, fitted through 20 and 50 kOhm in both orders
+    points = [(r, 2 * r * C + 3e-9) for r in (20e3, 50e3)]
+    assert two_point_intercept_s(*zip(*points)) == pytest.approx(3e-9, rel=1e-6)
+    assert two_point_intercept_s(*zip(*points[::-1])) == pytest.approx(3e-9, rel=1e-6)
+    with pytest.raises(ModelError):
+        two_point_intercept_s((20e3, 20e3), (1e-7, 2e-7))
 
 
 def test_bad_resistance_raises():

@@ -27,7 +27,7 @@ Cw_ibc IBC VSS 10f
 * its set level.
 Vmid vcm_src VSS {vcm_dc}
 Vsum sum_src VSS pwl(0 {vcm_dc} 10u {vcm_dc} 10.01u {vcm_dc+10m} 15u {vcm_dc+10m}
-+ 15.01u {vcm_dc-10m})
++ 15.01u {vcm_dc-10m} 19.99u {vcm_dc-10m} 20u {vcm_dc})
 Rsum sum_src SUM 100
 Cpin_sum SUM VSS 2p
 
@@ -48,14 +48,17 @@ Cw_pol POL VSS 15f
 * VO RAMPS
 * From 0.1 VDD to 0.9 VDD at the 20 kOhm and the 200 kOhm slopes, VDD/(2RC) with C = 10 pF,
 * then for each SUM offset a ramp that slows to 0.1 VDD a microsecond over 0.2 VDD around
-* each window level.
+* each window level, and last a triangle at the 20 kOhm slope that turns just past both
+* levels, as VO does in the loop, for the tap's ride in steady state.
 Vramp vo_src VSS pwl(
 + 0 {0.1*vdd} 1u {0.1*vdd} 1.32u {0.9*vdd} 1.5u {0.9*vdd} 1.82u {0.1*vdd}
 + 3u {0.1*vdd} 6.2u {0.9*vdd} 6.5u {0.9*vdd} 9.7u {0.1*vdd}
 + 10u {0.1*vdd} 10.22u {0.65*vdd} 12.22u {0.85*vdd} 12.24u {0.9*vdd}
 + 12.5u {0.9*vdd} 12.72u {0.35*vdd} 14.72u {0.15*vdd} 14.74u {0.1*vdd}
 + 15u {0.1*vdd} 15.22u {0.65*vdd} 17.22u {0.85*vdd} 17.24u {0.9*vdd}
-+ 17.5u {0.9*vdd} 17.72u {0.35*vdd} 19.72u {0.15*vdd} 19.74u {0.1*vdd} 20u {0.1*vdd})
++ 17.5u {0.9*vdd} 17.72u {0.35*vdd} 19.72u {0.15*vdd} 19.74u {0.1*vdd} 20u {0.1*vdd}
++ 20.264u {0.76*vdd} 20.472u {0.24*vdd} 20.68u {0.76*vdd} 20.888u {0.24*vdd}
++ 21.096u {0.76*vdd} 21.304u {0.24*vdd} 21.512u {0.76*vdd} 21.72u {0.24*vdd})
 Rramp vo_src VO 1k
 Cw_vo VO VSS 40f
 
@@ -79,11 +82,11 @@ set supply = $&level
 alterparam vcm_dc = $ladder_vcm
 reset
 
-save vo drvs sw
-tran 0.1n 20u 0 1n
+save vo drvs sw vcm sum
+tran 0.1n 21.75u 0 1n
 let failures = 0
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus
+foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop
   let $name = 1e9
 end
 
@@ -98,13 +101,26 @@ meas tran edge_high_200k when v(drvs)=v(sw) rise=1 from=3u to=6.5u
 meas tran cross_low_200k when v(vo)=$ladder_vl fall=1 from=6.5u to=10u
 meas tran edge_low_200k when v(drvs)=v(sw) fall=1 from=6.5u to=10u
 
+* TAP RIDE
+* VO couples into the ladder's VCM through the comparator, so VCM rides with the ramp while
+* SUM stays on its bench source. The loop's op-amp holds SUM on VCM, so the model takes
+* VCM - SUM at each crossing back out of the delay.
+meas tran vcm_high_20k find v(vcm) at=cross_high_20k
+meas tran vcm_low_20k find v(vcm) at=cross_low_20k
+meas tran vcm_high_200k find v(vcm) at=cross_high_200k
+meas tran vcm_low_200k find v(vcm) at=cross_low_200k
+meas tran cross_high_loop when v(vo)=$ladder_vh rise=1 from=21.3u to=21.52u
+meas tran cross_low_loop when v(vo)=$ladder_vl fall=1 from=21.51u to=21.75u
+meas tran vcm_high_loop find v(vcm) at=cross_high_loop
+meas tran vcm_low_loop find v(vcm) at=cross_low_loop
+
 * TRIPS WITH SUM OFF VCM
 meas tran high_plus find v(vo) when v(drvs)=v(sw) rise=1 from=10u to=12.5u
 meas tran low_plus find v(vo) when v(drvs)=v(sw) fall=1 from=12.5u to=15u
 meas tran high_minus find v(vo) when v(drvs)=v(sw) rise=1 from=15u to=17.5u
 meas tran low_minus find v(vo) when v(drvs)=v(sw) fall=1 from=17.5u to=20u
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus
+foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop
   if $name > 1e8
     let failures = failures + 1
   end
@@ -132,6 +148,22 @@ echo "delay_high_s = $&delay_high_s"
 echo "delay_low_s = $&delay_low_s"
 echo "weight_high = $&weight_high"
 echo "weight_low = $&weight_low"
+let ride_high_fast_v = vcm_high_20k - $ladder_vcm
+let ride_high_slow_v = vcm_high_200k - $ladder_vcm
+let ride_low_fast_v = vcm_low_20k - $ladder_vcm
+let ride_low_slow_v = vcm_low_200k - $ladder_vcm
+echo "ride_high_fast_v = $&ride_high_fast_v"
+echo "ride_high_slow_v = $&ride_high_slow_v"
+echo "ride_low_fast_v = $&ride_low_fast_v"
+echo "ride_low_slow_v = $&ride_low_slow_v"
+let ride_high_loop_v = vcm_high_loop - $ladder_vcm
+let ride_low_loop_v = vcm_low_loop - $ladder_vcm
+let triangle_half_s = 0.208u
+echo "ride_high_loop_v = $&ride_high_loop_v"
+echo "ride_low_loop_v = $&ride_low_loop_v"
+echo "triangle_half_s = $&triangle_half_s"
+echo "fast_slope = $&fast"
+echo "slow_slope = $&slow"
 echo "measure_failures = $&failures"
 .endc
 .end

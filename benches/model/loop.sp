@@ -32,6 +32,6 @@ save osc
 tran 1n $&tstop 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(osc)
+wrdata @DATA@ v(osc)
 .endc
 .end

@@ -1,7 +1,7 @@
 reversal of the 20 kOhm loop, part by part, beside the comparator on bench ramps
 .include $ROOT/cells/ohmmeter.spice
 .param rsens=20k rref=100k ten=100n tsel=1
-.csparam tstop=4.2u
+.csparam tstop=4.6u
 .include $ROOT/benches/loop.inc
 
 * COMPARATOR ON BENCH RAMPS
@@ -24,8 +24,8 @@ Cblock_ibo block_ibo VSS 10f
 Cblock_ibc block_ibc VSS 10f
 
 Vblock_mid block_mid VSS {block_vcm}
-Vblock_sum block_sum_src VSS pwl(0 {block_vcm} 2.34u {block_vcm} 2.35u {block_vcm+10m}
-+ 3.06u {block_vcm+10m} 3.07u {block_vcm-10m})
+Vblock_sum block_sum_src VSS pwl(0 {block_vcm} 3.06u {block_vcm} 3.07u {block_vcm+10m}
++ 3.78u {block_vcm+10m} 3.79u {block_vcm-10m})
 Rblock_sum block_sum_src block_sum 100
 Cblock_sum block_sum VSS 2p
 
@@ -43,14 +43,14 @@ Cblock_pol block_pol VSS 15f
 
 * VO RAMPS
 * Fast ramps at the 20 kOhm slope, VDD/(2RC), through both levels with SUM on VCM; slow ones
-* at a tenth of it over 0.1 VDD around each level; then fast ones with SUM 10 mV above and
-* below VCM for g.
+* at a tenth of it over 0.2 VDD up to each level, long enough for the tap to forget the fast
+* approach; then fast ones with SUM 10 mV above and below VCM for g.
 .param lo={0.1*vdd} hi={0.9*vdd}
 Vblock_ramp block_vo_src VSS pwl(
 + 0 {lo} 0.2u {lo} 0.52u {hi} 0.56u {hi} 0.88u {lo} 0.92u {lo}
-+ 1.16u {0.7*vdd} 1.56u {0.8*vdd} 1.6u {hi} 1.64u {hi}
-+ 1.88u {0.3*vdd} 2.28u {0.2*vdd} 2.32u {lo} 2.36u {lo}
-+ 2.68u {hi} 2.72u {hi} 3.04u {lo} 3.08u {lo} 3.4u {hi} 3.44u {hi} 3.76u {lo} 4.2u {lo})
++ 1.12u {0.6*vdd} 1.92u {0.8*vdd} 1.96u {hi} 2u {hi}
++ 2.2u {0.4*vdd} 3u {0.2*vdd} 3.04u {lo} 3.08u {lo}
++ 3.4u {hi} 3.44u {hi} 3.76u {lo} 3.8u {lo} 4.12u {hi} 4.16u {hi} 4.48u {lo} 4.6u {lo})
 Rblock_ramp block_vo_src block_vo 1k
 Cblock_vo block_vo VSS 40f
 

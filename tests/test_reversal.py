@@ -8,7 +8,7 @@ VDD = 1.8
 R = 20e3
 C = 10e-12
 STEP = 0.05e-9
-STOP = 4.2e-6
+STOP = 4.6e-6
 VCM = VDD / 2
 HIGH = 0.75 * VDD
 LOW = 0.25 * VDD
@@ -25,31 +25,36 @@ def block_columns(time, delay, weight=3.0, lead=0.0, turn=0.4e-9):
     """
     lo, hi = 0.1 * VDD, 0.9 * VDD
     points = [(0, lo), (0.2, lo), (0.52, hi), (0.56, hi), (0.88, lo), (0.92, lo),
-              (1.16, 0.7 * VDD), (1.56, 0.8 * VDD), (1.6, hi), (1.64, hi),
-              (1.88, 0.3 * VDD), (2.28, 0.2 * VDD), (2.32, lo), (2.36, lo),
-              (2.68, hi), (2.72, hi), (3.04, lo), (3.08, lo), (3.4, hi), (3.44, hi),
-              (3.76, lo), (4.2, lo)]
+              (1.12, 0.6 * VDD), (1.92, 0.8 * VDD), (1.96, hi), (2.0, hi),
+              (2.2, 0.4 * VDD), (3.0, 0.2 * VDD), (3.04, lo), (3.08, lo),
+              (3.4, hi), (3.44, hi), (3.76, lo), (3.8, lo), (4.12, hi), (4.16, hi),
+              (4.48, lo), (4.6, lo)]
     vo = np.interp(time, [p[0] * 1e-6 for p in points], [p[1] for p in points])
     vcm = VCM + lead * np.gradient(vo, time)
     summing = np.full_like(time, VCM)
-    summing[(time > 2.345e-6) & (time < 3.065e-6)] += 10e-3
-    summing[time >= 3.065e-6] -= 10e-3
+    summing[(time > 3.065e-6) & (time < 3.785e-6)] += 10e-3
+    summing[time >= 3.785e-6] -= 10e-3
     seen = vo - weight * (summing - vcm)
-    pol = np.zeros_like(time)
-    pin = np.zeros_like(time)
-    state, pending = 0, None
-    for index, instant in enumerate(time):
-        if pending is None:
-            if state == 0 and seen[index] >= HIGH:
-                pending = (instant + delay, 1)
-            elif state == 1 and seen[index] <= LOW:
-                pending = (instant + delay, 0)
-        if pending is not None and instant >= pending[0]:
-            state, pending = pending[1], None
-        pol[index] = state * VDD
-    for index, instant in enumerate(time):
-        pin[index] = VDD * np.interp(instant - turn, time, pol) / VDD
-    pin = np.where(pin > 0.5, VDD, 0.0)
+    switches = []
+    state = 0
+    for index in range(1, len(time)):
+        threshold = HIGH if state == 0 else LOW
+        before, after = seen[index - 1] - threshold, seen[index] - threshold
+        if (state == 0 and before < 0 <= after) or (state == 1 and before > 0 >= after):
+            moment = time[index - 1] + before / (before - after) * STEP
+            if not switches or moment + delay > switches[-1]:
+                switches.append(moment + delay)
+                state = 1 - state
+
+    def steps(moments):
+        level = np.zeros_like(time)
+        for number, moment in enumerate(moments):
+            ramp = np.clip((time - moment) / STEP + 0.5, 0.0, 1.0)
+            level += ramp if number % 2 == 0 else -ramp
+        return level * VDD
+
+    pol = steps(switches)
+    pin = steps([moment + turn for moment in switches])
     return {"v(block_vo)": vo, "v(block_pol)": pol, "v(block_sum)": summing,
             "v(block_vcm)": vcm, "v(block_vh)": np.full_like(time, HIGH),
             "v(block_vl)": np.full_like(time, LOW), "v(block_drvs)": pin,
@@ -165,7 +170,7 @@ def test_missing_column_fails():
 def test_extra_block_edge_fails():
     data = columns()
     data["v(block_pol)"] = data["v(block_pol)"].copy()
-    data["v(block_pol)"][(data["time"] > 4.0e-6) & (data["time"] < 4.05e-6)] = VDD
+    data["v(block_pol)"][(data["time"] > 4.5e-6) & (data["time"] < 4.55e-6)] = VDD
     with pytest.raises(WaveformError):
         block_figures(data, VDD)
 

@@ -13,4 +13,10 @@ weight_high = 2.87825
 weight_low = 3.31105
 unity_rad_s = 371237000.0
 beta = 0.6845373510568799
+ride_high_s = 1.7203406851851852e-09
+ride_low_s = 1.7464358049382715e-09
+lead_high_s = 7.02e-10
+lead_low_s = 6.593333333333333e-10
+tap_time_high_s = 1.3804375185036752e-07
+tap_time_low_s = 1.4352745555684057e-07
 shunt_f = 1e-13

@@ -23,8 +23,10 @@ lock:
 
 # LAYOUT
 # GDS of the drawn core under build/gds, never committed
+DRAWN := opamp comparator intcap switches
+
 layout: venv
-	$(VENV)/bin/python layout/core.py
+	@for block in $(DRAWN); do $(VENV)/bin/python layout/$$block.py || exit 1; done
 
 # COUNTER THROUGH THE STOCK FLOW
 # results under build/flow, never committed

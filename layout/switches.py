@@ -1,0 +1,385 @@
+import klayout.db as db
+
+from rules import (
+    BAR, DIFF, GATE_GAP, LI, LICON, LVTN, M1, M2, M3, MCON, NSDM, NWELL, POLY, PSDM, VIA1, VIA2,
+    Block, cuts, mos, poly_contacts, port, snap, tap, write
+)
+
+
+VSS_RAIL = (0.0, 0.8)
+NTOP = 13.2  # channel NMOS diffusion tops
+PBOT = 21.2  # channel PMOS diffusion bottoms
+VDD_RAIL = (37.5, 38.3)
+DTOP = 46.3  # select PMOS diffusion tops
+DBOT = 55.5  # select NMOS diffusion bottoms
+TOP_RAIL = (59.3, 60.1)
+EDGE = 35.5
+
+
+def track_y(index):
+    return NTOP + 1.2 + 0.7 * index
+
+
+def select_y(index):
+    return DTOP + 1.2 + 0.7 * index
+
+
+# channel tracks, from the NMOS bars up
+GN, SS, SR, HB, LB, POLB, SSB, SRB, GP = range(9)
+
+# select tracks
+D_EN, D_SEL, D_ENB, D_SELB, D_SELD, D_SS, D_SR, D_SSB, D_SRB, D_POL = range(10)
+
+
+class Part(Block):
+    """A cell inside the block, placed and then flattened into it."""
+
+    def __init__(self, block, name):
+        self.layout = block.layout
+        self.cell = self.layout.create_cell(name)
+
+
+def via1(block, x, y):
+    block.box(M1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    block.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    block.box(M2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(block, x, y):
+    block.box(M2, x - 0.2, y - 0.16, x + 0.2, y + 0.16)
+    block.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    block.box(M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(block, x, y):
+    via1(block, x, y)
+    via2(block, x, y)
+
+
+def hline(block, y, x0, x1):
+    block.box(M2, min(x0, x1) - 0.16, y - 0.16, max(x0, x1) + 0.16, y + 0.16)
+
+
+def vline(block, layer, x, y0, y1, width):
+    block.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def gate(block, bar, x, y):
+    """Met1 stub from a gate bar to a track, with its via at the track."""
+    vline(block, M1, x, middle(bar), y, 0.23)
+    via1(block, x, y)
+
+
+def centre(bar):
+    return (bar[0] + bar[2]) / 2
+
+
+def middle(bar):
+    return (bar[1] + bar[3]) / 2
+
+
+def rail(block, stripes, indices, y):
+    """Source stripes carried on met1 to a rail edge."""
+    for i in indices:
+        vline(block, M1, stripes[i], y[0], y[1], 0.23)
+
+
+def track_strap(block, stripes, y, with_via2=False):
+    hline(block, y, min(stripes), max(stripes))
+    for x in stripes:
+        via1(block, x, y)
+        if with_via2:
+            via2(block, x, y)
+
+
+def rail_mos(block, x, y, device, w, l, nf, gate):
+    """A MOS like mos() whose stripes hold two contact columns.
+
+    Each licon on diffusion adds 185 Ohm (n) or 585 Ohm (p) in the kit's extraction rules,
+    so a rail switch with one column per stripe carries about 5 Ohm (NMOS) and 3 Ohm (PMOS)
+    of contacts that the capacitance-only netlist does not show. Two columns halve that.
+    """
+    stripe = 0.63
+    finger = snap(w / nf)
+    pitch = l + stripe
+    length = nf * pitch + stripe
+    top = y + finger
+    block.box(DIFF, x, y, x + length, top)
+    block.box(PSDM if device.startswith("pfet") else NSDM, x - 0.125, y - 0.125, x + length + 0.125, top + 0.125)
+
+    stripes = []
+    for i in range(nf + 1):
+        left = x + i * pitch
+        for offset in (0.06, 0.40):
+            cuts(block, LICON, left + offset, y + 0.08, left + offset + 0.17, top - 0.08, 0.17, 0.17)
+        block.box(LI, left + 0.06, y, left + 0.59, top)
+        for offset in (0.06, 0.42):
+            cuts(block, MCON, left + offset, y + 0.06, left + offset + 0.17, top - 0.06, 0.17, 0.19)
+        block.box(M1, left + 0.03, y, left + 0.62, top)
+        stripes.append(left + stripe / 2)
+
+    if gate == "bottom":
+        bar0, bar1 = y - GATE_GAP - BAR, y - GATE_GAP
+    else:
+        bar0, bar1 = top + GATE_GAP, top + GATE_GAP + BAR
+    first, last = x + stripe, x + nf * pitch
+    poly_contacts(block, first, bar0, last, bar1)
+    low = y - GATE_GAP if gate == "bottom" else y - 0.13
+    high = top + GATE_GAP if gate == "top" else top + 0.13
+    for i in range(nf):
+        block.box(POLY, x + stripe + i * pitch, low, x + stripe + i * pitch + l, high)
+    bar = (first + 0.02, bar0 + 0.05, last - 0.02, bar1 - 0.05)
+    return {"stripes": stripes, "diff": (x, y, x + length, top), "bars": [bar]}
+
+
+# CHANNEL
+def channel(part):
+    """One channel drawn right of SUM; the sensor channel is its mirror image."""
+    p, n, lvt = "pfet_01v8", "nfet_01v8", "nfet_01v8_lvt"
+    pin = {}
+
+    # parking TG next to SUM
+    pp = mos(part, 1.2, PBOT, p, 8, 0.22, gate="bottom")
+    pn = mos(part, 1.2, NTOP - 4, n, 4, 0.18, gate="top")
+    pin["park_p"] = (centre(pp["bars"][0]), pp["bars"][0])
+    pin["park_n"] = (centre(pn["bars"][0]), pn["bars"][0])
+    pin["sum"] = [(pp["stripes"][0], y) for y in (23, 25, 27)] + [(pn["stripes"][0], y) for y in (9.4, 11.0)]
+
+    # rail switches, drains on a met3 sheet
+    high = rail_mos(part, 3.0, PBOT, p, 256, 0.22, 16, "bottom")
+    low = rail_mos(part, 3.0, NTOP - 11.2, n, 56, 0.18, 5, "top")
+    rail(part, high["stripes"], range(0, 17, 2), (PBOT, VDD_RAIL[0]))
+    rail(part, low["stripes"], range(0, 6, 2), (VSS_RAIL[1], NTOP))
+    for y in range(22, 37, 2):
+        drains = high["stripes"][1::2] + ([pp["stripes"][1]] if y < 29 else [])
+        track_strap(part, drains, y, with_via2=True)
+    for y in (3, 5, 7, 10, 12):
+        drains = low["stripes"][1::2] + ([pn["stripes"][1]] if y > 9 else [])
+        track_strap(part, drains, y, with_via2=True)
+    part.box(M3, 1.5, PBOT, high["diff"][2], high["diff"][3])
+    part.box(M3, 1.5, low["diff"][1], low["diff"][2], PBOT)
+    pin["drive"] = (1.5, PBOT, high["diff"][2], high["diff"][3])
+
+    # high-side final stage
+    hc1 = mos(part, 20.8, PBOT, p, 34, 0.15, nf=4, gate="bottom")
+    hc2 = mos(part, 23.5, PBOT, p, 2, 0.15, gate="bottom")
+    hc4 = mos(part, 20.8, NTOP - 8, lvt, 64, 0.15, nf=8, gate="top")
+    hc3 = mos(part, 25.3, NTOP - 9, lvt, 18, 0.15, nf=2, gate="top")
+    rail(part, hc1["stripes"], range(0, 5, 2), (PBOT, VDD_RAIL[0]))
+    rail(part, hc2["stripes"], [0], (PBOT, VDD_RAIL[0]))
+    rail(part, hc4["stripes"], range(0, 9, 2), (VSS_RAIL[1], NTOP))
+    gp_x = hc3["stripes"][1]
+    track_strap(part, hc1["stripes"][1::2] + [hc2["stripes"][1]], 22.2)
+    hline(part, 22.2, hc2["stripes"][1], gp_x)
+    via2(part, gp_x, 22.2)
+    track_strap(part, hc4["stripes"][1::2] + hc3["stripes"][0::2], 10.0)
+    stack(part, gp_x, 8.0)
+    vline(part, M3, gp_x, 8.0, 22.2, 0.5)
+    via2(part, gp_x, track_y(GP))
+    hline(part, track_y(GP), 8.0, gp_x)
+    gate(part, high["bars"][0], 8.0, track_y(GP))
+    pin["sel"] = [(22.9, hc4["bars"][0]), (centre(hc2["bars"][0]), hc2["bars"][0])]
+
+    # low-side final stage
+    lc1 = mos(part, 24.9, PBOT, p, 64, 0.15, nf=8, gate="bottom")
+    lc2 = mos(part, 29.4, PBOT, p, 48, 0.15, nf=6, gate="bottom")
+    lc3 = mos(part, 27.2, NTOP - 8.5, lvt, 17, 0.15, nf=2, gate="top")
+    lc4 = mos(part, 29.1, NTOP - 2, lvt, 2, 0.15, gate="top")
+    rail(part, lc1["stripes"], range(0, 9, 2), (PBOT, VDD_RAIL[0]))
+    rail(part, lc3["stripes"], range(0, 3, 2), (VSS_RAIL[1], NTOP))
+    rail(part, lc4["stripes"], [0], (VSS_RAIL[1], NTOP))
+    track_strap(part, lc1["stripes"][1::2] + lc2["stripes"][0::2], 24.0)
+    gn_x = lc4["stripes"][1]
+    track_strap(part, lc2["stripes"][1::2], 26.0)
+    hline(part, 26.0, gn_x, lc2["stripes"][1])
+    via2(part, gn_x, 26.0)
+    track_strap(part, lc3["stripes"][1::2] + [gn_x], 12.2)
+    via2(part, gn_x, 12.2)
+    vline(part, M3, gn_x, 12.2, 26.0, 0.5)
+    via2(part, gn_x, track_y(GN))
+    hline(part, track_y(GN), 4.0, gn_x)
+    gate(part, low["bars"][0], 4.0, track_y(GN))
+    pin["selb"] = [(26.9, lc1["bars"][0]), (centre(lc4["bars"][0]), lc4["bars"][0])]
+
+    # predrivers on POLB, next to the rail devices so that POLB stays short
+    hb1 = mos(part, 18.0, PBOT, p, 9, 0.15, gate="bottom")
+    hb2 = mos(part, 18.0, NTOP - 3.5, lvt, 3.5, 0.15, gate="top")
+    lb1 = mos(part, 19.4, PBOT, p, 4.5, 0.15, gate="bottom")
+    lb2 = mos(part, 19.4, NTOP - 5.5, lvt, 5.5, 0.15, gate="top")
+    for top, bottom, net, y in ((hb1, hb2, HB, 10.0), (lb1, lb2, LB, 11.7)):
+        rail(part, top["stripes"], [0], (PBOT, VDD_RAIL[0]))
+        rail(part, bottom["stripes"], [0], (VSS_RAIL[1], NTOP))
+        x = centre(top["bars"][0])
+        vline(part, M1, x, middle(bottom["bars"][0]), middle(top["bars"][0]), 0.23)
+        via1(part, x, track_y(POLB))
+        drain = top["stripes"][1]
+        stack(part, drain, 23.5)
+        stack(part, drain, y)
+        vline(part, M3, drain, y, 23.5, 0.5)
+        via2(part, drain, track_y(net))
+
+    pin["polb"] = centre(lb1["bars"][0])
+
+    # HB and LB to the final-stage gates
+    hline(part, track_y(HB), hb1["stripes"][1], centre(hc3["bars"][0]))
+    gate(part, hc1["bars"][0], 21.3, track_y(HB))
+    gate(part, hc3["bars"][0], centre(hc3["bars"][0]), track_y(HB))
+    hline(part, track_y(LB), lb1["stripes"][1], 30.8)
+    gate(part, lc3["bars"][0], centre(lc3["bars"][0]), track_y(LB))
+    gate(part, lc2["bars"][0], 30.8, track_y(LB))
+
+    # One LVTN sheet over the driver NMOS, because the gaps between their own would be too narrow.
+    part.box(LVTN, hb2["diff"][0] - 0.18, hc3["diff"][1] - 0.18, lc4["diff"][2] + 0.18, NTOP + 0.18)
+    return pin
+
+
+# SELECT DECODE
+def decode(block):
+    """Static select logic above the channels: ENB, SELB, SELD, SS, SSB, SR, SRB and POLB."""
+    p, n = "pfet_01v8", "nfet_01v8"
+
+    def column(x, wp, wn, nf=1, supply=True, device=n):
+        top = mos(block, x, DTOP - wp / nf, p, wp, 0.15, nf=nf, gate="top")
+        bottom = mos(block, x, DBOT, device, wn, 0.15, nf=nf, gate="bottom")
+        if supply:
+            rail(block, top["stripes"], range(0, nf + 1, 2), (VDD_RAIL[1], DTOP))
+        rail(block, bottom["stripes"], range(0, nf + 1, 2), (DBOT, TOP_RAIL[0]))
+        x_gate = x + 0.4
+        vline(block, M1, x_gate, middle(top["bars"][0]), middle(bottom["bars"][0]), 0.23)
+        return top, bottom, x_gate
+
+    def inverter(x, wp, wn, source, sink, nf=1, device=n):
+        top, bottom, x_gate = column(x, wp, wn, nf, device=device)
+        via1(block, x_gate, select_y(source))
+        drain = top["stripes"][1]
+        stack(block, drain, DTOP - 0.3)
+        stack(block, drain, DBOT + 0.21)
+        vline(block, M3, drain, DTOP - 0.3, DBOT + 0.21, 0.5)
+        if sink is not None:
+            via2(block, drain, select_y(sink))
+        return x_gate, drain
+
+    def nand(x, first, second, sink):
+        """Sink = first & second, with the PMOS stack in series and the NMOS in parallel."""
+        top_a, bottom_a, gate_a = column(x, 1.68, 0.42)
+        top_b, bottom_b, gate_b = column(x + 1.6, 1.68, 0.42, supply=False)
+        via1(block, gate_a, select_y(first))
+        via1(block, gate_b, select_y(second))
+        track_strap(block, [top_a["stripes"][1], top_b["stripes"][0]], DTOP - 1.3)
+        drain = top_b["stripes"][1]
+        stack(block, drain, DTOP - 0.3)
+        track_strap(block, [bottom_a["stripes"][1], drain], DBOT + 0.21)
+        via2(block, drain, DBOT + 0.21)
+        vline(block, M3, drain, DTOP - 0.3, DBOT + 0.21, 0.5)
+        via2(block, drain, select_y(sink))
+        return gate_a, gate_b, drain
+
+    en_gate, enb = inverter(-8.0, 0.84, 0.42, D_EN, D_ENB)
+    sel_gate, selb = inverter(-6.4, 0.84, 0.42, D_SEL, D_SELB)
+    selb_gate, seld = inverter(-4.8, 0.84, 0.42, D_SELB, D_SELD)
+    ss_enb, ss_seld, ss = nand(-3.2, D_ENB, D_SELD, D_SS)
+    ss_gate, ssb = inverter(0.0, 0.84, 0.42, D_SS, D_SSB)
+    sr_enb, sr_selb, sr = nand(1.6, D_ENB, D_SELB, D_SR)
+    sr_gate, srb = inverter(4.8, 0.84, 0.42, D_SR, D_SRB)
+
+    # POLB is the one fast net here. Its inverter sits clear of the DRVR sheet so that its output
+    # drops straight to the channel track. Drops at both ends put 43 fF on it instead of 25 fF.
+    pol_gate, polb = inverter(22.4, 15, 3.75, D_POL, None, nf=2, device="nfet_01v8_lvt")
+    vline(block, M3, polb, track_y(POLB), DTOP - 0.3, 0.5)
+    via2(block, polb, track_y(POLB))
+    hline(block, track_y(POLB), 0.0, polb)
+
+    hline(block, select_y(D_EN), -EDGE + 0.16, en_gate)
+    hline(block, select_y(D_SEL), -EDGE + 0.16, sel_gate)
+    hline(block, select_y(D_ENB), enb, sr_enb)
+    hline(block, select_y(D_SELB), selb, sr_selb)
+    hline(block, select_y(D_SELD), seld, ss_seld)
+    hline(block, select_y(D_SS), -33.1, ss_gate)
+    hline(block, select_y(D_SR), sr, 33.1)
+    hline(block, select_y(D_SSB), -34.0, ssb)
+    hline(block, select_y(D_SRB), srb, 34.0)
+    hline(block, select_y(D_POL), pol_gate, EDGE - 0.16)
+    port(block, M2, "EN", -EDGE, select_y(D_EN) - 0.16, -EDGE + 1.0, select_y(D_EN) + 0.16)
+    port(block, M2, "SEL", -EDGE, select_y(D_SEL) - 0.16, -EDGE + 1.0, select_y(D_SEL) + 0.16)
+    port(block, M2, "POL", EDGE - 1.0, select_y(D_POL) - 0.16, EDGE, select_y(D_POL) + 0.16)
+
+    # drops to the channel tracks at both ends
+    for x, upper, lower in ((-33.1, D_SS, SS), (-34.0, D_SSB, SSB), (33.1, D_SR, SR), (34.0, D_SRB, SRB)):
+        via2(block, x, select_y(upper))
+        vline(block, M3, x, track_y(lower), select_y(upper), 0.5)
+        via2(block, x, track_y(lower))
+
+
+# BLOCK
+def switches():
+    block = Block("switches")
+    part = Part(block, "switches_channel")
+    pin = channel(part)
+    block.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
+    block.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+
+    # SUM on the axis
+    block.box(M3, -0.6, 0.0, 0.6, PBOT + 8.0)
+    for x, y in pin["sum"]:
+        via1(block, x, y)
+        via1(block, -x, y)
+        hline(block, y, -x, x)
+        via2(block, 0.0, y)
+    port(block, M3, "SUM", -0.6, 0.0, 0.6, 1.0)
+
+    # select lines to the gates; the sensor channel (left) uses SS, the reference channel SR
+    for side, own, own_b, other, other_b in ((-1, SS, SSB, SR, SRB), (1, SR, SRB, SS, SSB)):
+        x, bar = pin["park_n"]
+        gate(block, bar, side * x, track_y(other))
+        x, bar = pin["park_p"]
+        gate(block, bar, side * x, track_y(other_b))
+        for x, bar in pin["sel"]:
+            gate(block, bar, side * x, track_y(own))
+        for x, bar in pin["selb"]:
+            gate(block, bar, side * x, track_y(own_b))
+    hline(block, track_y(SS), -33.1, pin["park_n"][0])
+    hline(block, track_y(SSB), -34.0, pin["park_p"][0])
+    hline(block, track_y(SR), -pin["park_n"][0], 33.1)
+    hline(block, track_y(SRB), -pin["park_p"][0], 34.0)
+    hline(block, track_y(POLB), -pin["polb"], pin["polb"])
+
+    decode(block)
+
+    # rails, taps and well
+    block.box(M1, -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])
+    tap(block, -EDGE + 0.2, 0.2, EDGE - 0.2, 0.61, "p")
+    block.box(M1, -EDGE, TOP_RAIL[0], EDGE, TOP_RAIL[1])
+    tap(block, -EDGE + 0.2, 59.49, EDGE - 0.2, 59.9, "p")
+    block.box(M1, -EDGE, VDD_RAIL[0], EDGE, VDD_RAIL[1])
+    tap(block, -EDGE + 0.2, 37.7, EDGE - 0.2, 38.11, "n")
+    block.box(NWELL, -EDGE, PBOT - 1.5, EDGE, DTOP + 0.2)
+
+    # A second well tap under the channel PMOS keeps every p-diffusion within 15 um of one. It
+    # stays on li, under the gate stubs, and reaches VDD at both ends.
+    tap(block, -EDGE + 0.2, PBOT - 1.3, EDGE - 0.2, PBOT - 0.89, "n", metal=LI)
+    for x in (-32.9, 32.9):
+        block.box(MCON, x - 0.085, PBOT - 1.18, x + 0.085, PBOT - 1.01)
+        block.box(M1, x - 0.15, PBOT - 1.25, x + 0.15, VDD_RAIL[0])
+
+    # ground rails joined at both edges
+    for x in (-34.9, 34.9):
+        for y in (0.4, 59.7):
+            stack(block, x, y)
+        vline(block, M3, x, 0.4, 59.7, 0.5)
+
+    block.cell.flatten(True)
+    port(block, M1, "VSS", -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])
+    port(block, M1, "VDD", -EDGE, VDD_RAIL[0], EDGE, VDD_RAIL[1])
+    x0, y0, x1, y1 = pin["drive"]
+    port(block, M3, "DRVR", x0, y0, x1, y1)
+    port(block, M3, "DRVS", -x1, y0, -x0, y1)
+
+    # rail gates, probed by the testbench
+    for name, track in (("GPR", GP), ("GNR", GN)):
+        block.label(M2, name, 12.0, track_y(track))
+        block.label(M2, name.replace("R", "S"), -12.0, track_y(track))
+    return block
+
+
+if __name__ == "__main__":
+    write(switches())

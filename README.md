@@ -22,7 +22,7 @@ The switches drive the selected resistor from VDD or VSS into SUM, which the op-
 
 The comparator compares VO - g (SUM - VCM) with the window level in two differential-difference preamps, one for each crossing. The op-amp's input error during a ramp is proportional to the slope, so the g term trips the comparator early by a fixed time per crossing, which cancels the op-amp's finite bandwidth and the loop delay in the period. g is a ratio of unit counts (six SUM units against two VO units, 2.5 uA each), and a clamp pair on VO alone keeps a SUM kick at a reversal from flipping the new preamp back. A restoring chain follows each preamp, then a POL selector and the proteretic decision stage: a Schmitt trigger with the input fed forward through a summer, held by a Schmitt third stage, whose rising threshold lies below its falling one. The bias is a beta multiplier whose resistor is an NMOS in triode, so the op-amp's bandwidth follows the transistor corner as the loop delay does. The switch drivers make before they break, which the drive pin allows because it passes VCM.
 
-The op-amp, the comparator, the integrating capacitor and the switches are drawn by one klayout.db script, `layout/core.py`, and are simulated from their extracted layouts. The bias and the ladder are schematics.
+The op-amp, the comparator, the integrating capacitor and the switches are drawn by short klayout.db scripts, one a block beside `layout/rules.py` (the kit's layers, rules and drawing steps), and are simulated from their extracted layouts. The bias and the ladder are schematics.
 
 The counter (`rtl/counter.sv`) runs on a 32 MHz clock. It sequences EN and SEL, counts the whole OSC periods inside a 0.5 ms gate on each input and the clocks between their first and last edge, and flags a stopped oscillator, a period under 8 clocks and an overflow. It goes through the stock OpenROAD flow on sky130hd (`flow/`). The Python package turns the four counts into the ratio, the sensor resistance and the NTC temperature, and `ohmmeter/model.py` models the period from block simulations at each corner.
 
@@ -87,7 +87,7 @@ The project needs these tools on the machine: ngspice 45 with its d_cosim librar
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block (bias, ladder, switches, opamp, comparator, intcap) and the top cell `ohmmeter`, which only wires them |
-| `layout/` | `core.py`, the klayout.db script that draws the op-amp, comparator, intcap and switches |
+| `layout/` | `opamp.py`, `comparator.py`, `intcap.py` and `switches.py`, the klayout.db scripts of the drawn blocks, and `rules.py`, the kit's layers, design rules and drawing steps they share |
 | `benches/` | the ngspice testbenches that signoff runs |
 | `rtl/` | `counter.sv`, the period-ratio counter |
 | `flow/` | the counter's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |

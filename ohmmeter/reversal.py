@@ -17,7 +17,7 @@ import numpy as np
 
 from .waveform import WaveformError, column, crossings, read_wrdata
 
-BLOCK_EDGES = ("fast", "slow", "plus", "minus")   # order of the bench ramps in the deck
+BLOCK_EDGES = ("plus", "minus", "slow")   # order of the bench ramps in the deck
 SLOPE_WINDOW_S = 20e-9
 
 
@@ -83,26 +83,28 @@ def block_figures(columns, vdd):
             trips[label] = {"vo": at(time, vo, edge), "error": at(time, error, edge),
                             "slope": slope_before(time, vo, edge), "reversal": turn - edge,
                             "held": at(time, column(columns, "v(block_sum)"), edge) - rest}
-        plus, minus = trips["plus"], trips["minus"]
+        plus, minus, slow = trips["plus"], trips["minus"], trips["slow"]
         if abs(plus["error"] - minus["error"]) < 1e-3:
             raise WaveformError(f"SUM did not step between the weight ramps at {name}")
         weight = (plus["vo"] - minus["vo"]) / (plus["error"] - minus["error"])
-        fast, slow = trips["fast"], trips["slow"]
-        if fast["slope"] < 2 * slow["slope"]:
+        fast_slope = 0.5 * (plus["slope"] + minus["slope"])
+        if fast_slope < 2 * slow["slope"]:
             raise WaveformError(f"the fast and slow ramps at {name} are too alike")
 
+        # The fast trip is the mean of the two weight ramps, each referred back to its own SUM.
         def line(key):
-            seen = {label: trips[label]["vo"] - weight * trips[label][key]
-                    for label in ("fast", "slow")}
-            delay = direction * (seen["fast"] - seen["slow"]) / (fast["slope"] - slow["slope"])
+            seen = {label: trips[label]["vo"] - weight * trips[label][key] for label in BLOCK_EDGES}
+            fast = 0.5 * (seen["plus"] + seen["minus"])
+            delay = direction * (fast - seen["slow"]) / (fast_slope - slow["slope"])
             return seen["slow"] - direction * slow["slope"] * delay, delay
 
         level, delay = line("error")
         _, held_delay = line("held")
         figures.update({f"{name}_level": level, f"{name}_weight": weight,
                         f"{name}_delay": delay, f"{name}_held_delay": held_delay,
-                        f"{name}_reversal": fast["reversal"],
-                        f"{name}_ride": -fast["error"] + fast["held"]})
+                        f"{name}_reversal": 0.5 * (plus["reversal"] + minus["reversal"]),
+                        f"{name}_ride": 0.5 * (plus["held"] - plus["error"]
+                                               + minus["held"] - minus["error"])})
     return figures
 
 
@@ -226,7 +228,7 @@ def loop_parts(columns, bench, block):
     return parts, capacitance, ideal_period, stretches
 
 
-def osc_period(columns, vdd, settle_fraction=0.4, least=4):
+def osc_period(columns, vdd, settle_fraction=0.45, least=3):
     time = column(columns, "time")
     edges = crossings(time, column(columns, "v(osc)"), vdd / 2, 1)
     edges = edges[edges > settle_fraction * time[-1]]

@@ -8,7 +8,7 @@ VDD = 1.8
 R = 20e3
 C = 10e-12
 STEP = 0.05e-9
-STOP = 4.6e-6
+STOP = 2.76e-6
 VCM = VDD / 2
 HIGH = 0.75 * VDD
 LOW = 0.25 * VDD
@@ -25,15 +25,14 @@ def block_columns(time, delay, weight=3.0, lead=0.0, turn=0.4e-9):
     """
     lo, hi = 0.1 * VDD, 0.9 * VDD
     points = [(0, lo), (0.2, lo), (0.52, hi), (0.56, hi), (0.88, lo), (0.92, lo),
-              (1.12, 0.6 * VDD), (1.92, 0.8 * VDD), (1.96, hi), (2.0, hi),
-              (2.2, 0.4 * VDD), (3.0, 0.2 * VDD), (3.04, lo), (3.08, lo),
-              (3.4, hi), (3.44, hi), (3.76, lo), (3.8, lo), (4.12, hi), (4.16, hi),
-              (4.48, lo), (4.6, lo)]
+              (1.24, hi), (1.28, hi), (1.6, lo), (1.64, lo),
+              (1.848, 0.62 * VDD), (2.136, 0.8 * VDD), (2.176, hi), (2.2, hi),
+              (2.408, 0.38 * VDD), (2.696, 0.2 * VDD), (2.736, lo), (2.76, lo)]
     vo = np.interp(time, [p[0] * 1e-6 for p in points], [p[1] for p in points])
     vcm = VCM + lead * np.gradient(vo, time)
     summing = np.full_like(time, VCM)
-    summing[(time > 3.065e-6) & (time < 3.785e-6)] += 10e-3
-    summing[time >= 3.785e-6] -= 10e-3
+    summing[time < 0.905e-6] += 10e-3
+    summing[(time >= 0.905e-6) & (time < 1.625e-6)] -= 10e-3
     seen = vo - weight * (summing - vcm)
     switches = []
     state = 0
@@ -170,7 +169,7 @@ def test_missing_column_fails():
 def test_extra_block_edge_fails():
     data = columns()
     data["v(block_pol)"] = data["v(block_pol)"].copy()
-    data["v(block_pol)"][(data["time"] > 4.5e-6) & (data["time"] < 4.55e-6)] = VDD
+    data["v(block_pol)"][(data["time"] > 2.74e-6) & (data["time"] < 2.75e-6)] = VDD
     with pytest.raises(WaveformError):
         block_figures(data, VDD)
 

@@ -175,6 +175,8 @@ def loop_parts(columns, bench, block):
         level = block[f"{name}_level"]
         weight = block[f"{name}_weight"]
         error = at(time, summing - vcm, edge)
+        level_node = column(columns, "v(xchip.vh)" if name == "high" else "v(xchip.vl)")
+        own_ride = at(time, level_node, edge) - rest_level
         ideal = direction * (rest_level - vcm0) * scale
 
         before = deficit(first, edge, incoming, 1 / incoming.current)
@@ -191,7 +193,8 @@ def loop_parts(columns, bench, block):
         crossing = {
             "level": direction * (level - rest_level) * scale,
             "weight": direction * weight * error * scale,
-            "trip": direction * (at(time, vo, edge) - level - weight * error) * scale,
+            "trip": direction * (at(time, vo, edge) - level - weight * error - own_ride) * scale,
+            "level_ride": direction * own_ride * scale,
             "error_at_pol": -direction * error * scale,
             "vcm_at_pol": -direction * (at(time, vcm, edge) - vcm0) * scale,
             "pol_reversal": (turn - edge) * (1 + incoming.current / outgoing.current),
@@ -211,6 +214,8 @@ def loop_parts(columns, bench, block):
         crossing_count = 1 + incoming.current / outgoing.current
         parts[name + "_info"] = {
             "trip_delay": crossing["trip"] / crossing_count,
+            "level_ride_delay": crossing["level_ride"] / crossing_count,
+            "reversal_delay": turn - edge,
             "block_delay": block[f"{name}_delay"],
             "held_delay": block[f"{name}_held_delay"],
             "crossing_count": crossing_count,
@@ -252,6 +257,8 @@ def report(columns, bench):
             total += value
         info = parts[name + "_info"]
         lines += [f"trip_delay_{name}_ns = {info['trip_delay'] * 1e9:.4f}",
+                  f"level_ride_delay_{name}_ns = {info['level_ride_delay'] * 1e9:.4f}",
+                  f"reversal_delay_{name}_ns = {info['reversal_delay'] * 1e9:.4f}",
                   f"block_delay_{name}_ns = {info['block_delay'] * 1e9:.4f}",
                   f"held_delay_{name}_ns = {info['held_delay'] * 1e9:.4f}",
                   f"hidden_{name}_ns = {(info['block_delay'] - info['held_delay']) * 1e9:.4f}",

@@ -182,3 +182,15 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "reversal.dat"
     path.write_text("time v(osc)\n0 0\n1e-9 nonsense\n")
     assert main(["--vdd", "1.8", "--file", str(path)]) != 0
+
+
+def test_level_ride_is_taken_out_of_the_trip():
+    data = columns()
+    data["v(xchip.vh)"] = data["v(xchip.vh)"] + 1e-3
+    ridden = figures(report(data, BENCH))
+    even = figures(report(columns(), BENCH))
+    # 1 mV over the ramp currents of VDD/2R in each direction
+    scale = C * 2 * (2 * R / VDD) * 1e9
+    assert ridden["level_ride_high_ns"] == pytest.approx(1e-3 * scale, rel=0.02)
+    assert ridden["trip_high_ns"] == pytest.approx(even["trip_high_ns"] - 1e-3 * scale, abs=0.01)
+    assert abs(ridden["level_ride_low_ns"]) < 1e-3

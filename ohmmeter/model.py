@@ -58,8 +58,6 @@ class Parameters:
     weight_low: float
     unity_rad_s: float         # op-amp unity-gain frequency with its real load
     beta: float                # C/(C + Csum)
-    ride_high_s: float         # trip time that the tap ride hides from the delay deck, VH crossing
-    ride_low_s: float
     lead_high_s: float         # settled ride of VCM toward VH per unit slope
     lead_low_s: float
     tap_time_high_s: float     # time constant of the VCM tap's ride
@@ -99,8 +97,8 @@ def period_terms_s(resistance_ohm, parameters):
     A time t lost at a crossing also overshoots VO by t times the approaching slope, which the
     leaving ramp must undo, so a crossing counts 1 + s_in/s_out times its delay. An input error
     s/wu on SUM lowers the drive by that much during a ramp, and reverses through beta at each
-    crossing, where the preamp's weight g trips it early by g s/wu. The ride term is the part of
-    the comparator's delay that its deck does not show (see tap_ride_s).
+    crossing, where the preamp's weight g trips it early by g s/wu. The tap term is the ride of
+    VCM, which SUM follows (see loop_ride_v).
     """
     if resistance_ohm <= 0:
         raise ModelError("the resistance must be positive")
@@ -120,7 +118,6 @@ def period_terms_s(resistance_ohm, parameters):
     shunt = -p.shunt_f * p.vdd_v / p.capacitance_f * (1 / falling + 1 / rising)
 
     delay = at_high * p.delay_high_s + at_low * p.delay_low_s
-    ride = at_high * p.ride_high_s + at_low * p.ride_low_s
 
     # SUM rides on VCM, so at each trip C holds r (1/s_in + 1/s_out) less than VO's swing
     ramp_up = swing / rising
@@ -134,7 +131,7 @@ def period_terms_s(resistance_ohm, parameters):
                   + at_low * (1 / p.beta - p.weight_low))
     opamp = (ramps + turns) / p.unity_rad_s
     return {"resistor": resistor, "switch": switch, "shunt": shunt, "delay": delay,
-            "ride": ride, "tap": tap, "opamp": opamp}
+            "tap": tap, "opamp": opamp}
 
 
 def period_s(resistance_ohm, parameters):
@@ -155,34 +152,22 @@ def intercept_per_weight_s(parameters, resistance_ohm=LOOP_SENSOR_OHM):
     return -0.5 * (at_high + at_low) / parameters.unity_rad_s
 
 
-def tap_ride_s(weight, ride_fast_v, ride_slow_v, fast_v_s, slow_v_s):
-    """Delay that the VCM tap's ride takes off a crossing in the comparator's deck.
-
-    VO couples into VCM through the comparator's wiring and gates, and the tap's resistance
-    holds it, so VCM rides ahead of the ramp by r(s), nearly in proportion to the slope s. The
-    deck holds SUM on a bench source, so the preamp sees g r(s) more input and trips early,
-    while in the loop the op-amp holds SUM on VCM and the preamp never sees it. The delay is
-    fitted as a line in s, so the share that the ride hides is
-
-        t_ride = g (r(s_fast) - r(s_slow)) / (s_fast - s_slow)
-
-    with r taken toward the level being approached (positive for VH, negative for VL, so pass
-    the VL ride with its sign turned).
-    """
-    if fast_v_s <= slow_v_s or slow_v_s <= 0:
-        raise ModelError("the fast slope must exceed the slow one, both positive")
-    return weight * (ride_fast_v - ride_slow_v) / (fast_v_s - slow_v_s)
-
-
 def loop_ride_v(lead_s, tap_time_s, slope_v_s, ramp_s):
     """Ride of VCM toward the level at the end of a loop ramp.
 
-    The tap settles toward lead s on each ramp with its own time constant tau and turns with
-    the ramp, so in steady state it reaches
+    VO couples into VCM through the comparator's wiring and gates (C_c), and the tap's own
+    resistance R_tap turns that into a ride that settles toward lead s, lead = C_c R_tap, with
+    the tap's time constant tau = R_tap C_tap. The ride turns with each ramp, so in steady state
+    it reaches
 
         r = lead s tanh(T / (2 tau))
 
-    at the end of a ramp of length T.
+    at the end of a ramp of length T. SUM follows VCM, so C swings r less at each trip, and a
+    period loses
+
+        t_tap = -(r_high + r_low) (1/s_rise + 1/s_fall)
+
+    which is the tap term of period_terms_s.
     """
     if tap_time_s <= 0:
         return lead_s * slope_v_s
@@ -458,10 +443,6 @@ def bench(arguments):
         weight_low=comparator["weight_low"],
         unity_rad_s=ac["unity_rad_s"],
         beta=ac["capacitance_f"] / (ac["capacitance_f"] + ac["sum_load_f"]),
-        ride_high_s=tap_ride_s(comparator["weight_high"], comparator["ride_high_fast_v"],
-                               comparator["ride_high_slow_v"], fast, slow),
-        ride_low_s=tap_ride_s(comparator["weight_low"], -comparator["ride_low_fast_v"],
-                              -comparator["ride_low_slow_v"], fast, slow),
         lead_high_s=comparator["ride_high_slow_v"] / slow,
         lead_low_s=-comparator["ride_low_slow_v"] / slow,
         tap_time_high_s=tap_time_s(comparator["ride_high_slow_v"] / slow,

@@ -6,7 +6,8 @@ import pytest
 from ohmmeter.model import (ModelError, Parameters, conversion_range, crossing_jitter_s,
                             intercept_s, main, period_s, period_terms_s, printed_values,
                             ratio_error_pct, ratio_noise_pct, read_parameters,
-                            simulation_faults, tap_ride_s, two_point_intercept_s,
+                            loop_ride_v, simulation_faults, tap_time_s,
+                            two_point_intercept_s,
                             write_parameters)
 
 VDD = 1.8
@@ -17,7 +18,7 @@ def ideal(**changes):
     values = dict(capacitance_f=C, switch_high_ohm=0.0, switch_low_ohm=0.0, vdd_v=VDD,
                   vcm_v=VDD / 2, high_v=0.75 * VDD, low_v=0.25 * VDD, delay_high_s=0.0,
                   delay_low_s=0.0, weight_high=0.0, weight_low=0.0, unity_rad_s=math.inf,
-                  beta=1.0, shunt_f=0.0, ride_high_s=0.0, ride_low_s=0.0, lead_high_s=0.0,
+                  beta=1.0, shunt_f=0.0, lead_high_s=0.0,
                   lead_low_s=0.0, tap_time_high_s=0.0, tap_time_low_s=0.0)
     values.update(changes)
     return Parameters(**values)
@@ -99,27 +100,24 @@ def test_terms_add_up_and_intercept_is_fixed():
     assert period_s(20e3, p) - slope * 20e3 == pytest.approx(intercept_s(p), rel=1e-6)
 
 
-def test_ride_counts_like_a_delay():
-    ridden = period_s(50e3, ideal(ride_high_s=1e-9, ride_low_s=0.5e-9))
-    delayed = period_s(50e3, ideal(delay_high_s=1e-9, delay_low_s=0.5e-9))
-    assert ridden == pytest.approx(delayed, rel=1e-12)
-    assert ridden - period_s(50e3, ideal()) == pytest.approx(3e-9, rel=1e-9)
-    assert period_terms_s(50e3, ideal(ride_high_s=1e-9))["ride"] == pytest.approx(2e-9)
+def test_tap_ride_shortens_the_period():
+    # a settled ride of 1 mV at each trip, over 45 uA into 10 pF both ways, takes
+    # 2 x 1 mV x 2 / 4.5 V/us = 0.89 ns off the period at 20 kOhm
+    p = ideal(lead_high_s=1e-3 / 4.5e6, lead_low_s=1e-3 / 4.5e6)
+    terms = period_terms_s(20e3, p)
+    assert terms["tap"] == pytest.approx(-4 * 1e-3 / 4.5e6, rel=0.01)
+    assert period_s(20e3, p) - period_s(20e3, ideal()) == pytest.approx(terms["tap"], rel=1e-9)
 
 
-def test_tap_ride_of_a_ride_in_proportion_to_slope():
-    # a ride of 0.5 ns times the slope, seen through g = 3, hides 1.5 ns of delay
-    fast, slow = 4.5e6, 0.45e6
-    hidden = tap_ride_s(3.0, 0.5e-9 * fast, 0.5e-9 * slow, fast, slow)
-    assert hidden == pytest.approx(1.5e-9, rel=1e-9)
-    assert tap_ride_s(3.0, 0.5e-9 * slow, 0.5e-9 * fast, fast, slow) < 0
-
-
-def test_tap_ride_needs_ordered_slopes():
+def test_tap_ride_of_a_slow_tap_is_smaller():
+    settled = loop_ride_v(1e-9, 0.0, 4.5e6, 200e-9)
+    assert settled == pytest.approx(4.5e-3, rel=1e-9)
+    assert loop_ride_v(1e-9, 100e-9, 4.5e6, 200e-9) == pytest.approx(
+        4.5e-3 * math.tanh(1.0), rel=1e-9)
+    assert tap_time_s(1e-9, 4.5e-3 * math.tanh(1.0), 4.5e6, 200e-9) == pytest.approx(
+        100e-9, rel=1e-6)
     with pytest.raises(ModelError):
-        tap_ride_s(3.0, 1e-3, 1e-4, 0.45e6, 4.5e6)
-    with pytest.raises(ModelError):
-        tap_ride_s(3.0, 1e-3, 1e-4, 4.5e6, 0.0)
+        tap_time_s(1e-9, -1e-3, 4.5e6, 200e-9)
 
 
 def test_two_point_intercept():

@@ -86,7 +86,7 @@ save vo drvs sw vcm sum
 tran 0.1n 21.75u 0 1n
 let failures = 0
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop
+foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop edge_high_plus edge_low_plus edge_high_minus edge_low_minus sum_high_20k sum_low_20k sum_high_200k sum_low_200k vcm_edge_high_20k vcm_edge_low_20k vcm_edge_high_200k vcm_edge_low_200k sum_high_plus sum_low_plus sum_high_minus sum_low_minus vcm_high_plus vcm_low_plus vcm_high_minus vcm_low_minus
   let $name = 1e9
 end
 
@@ -102,9 +102,8 @@ meas tran cross_low_200k when v(vo)=$ladder_vl fall=1 from=6.5u to=10u
 meas tran edge_low_200k when v(drvs)=v(sw) fall=1 from=6.5u to=10u
 
 * TAP RIDE
-* VO couples into the ladder's VCM through the comparator, so VCM rides with the ramp while
-* SUM stays on its bench source. The loop's op-amp holds SUM on VCM, so the model takes
-* VCM - SUM at each crossing back out of the delay.
+* VO couples into the ladder's VCM through the comparator, so VCM rides with the ramp. In the
+* loop SUM rides with it, and the ride shortens the charge that C swings between trips.
 meas tran vcm_high_20k find v(vcm) at=cross_high_20k
 meas tran vcm_low_20k find v(vcm) at=cross_low_20k
 meas tran vcm_high_200k find v(vcm) at=cross_high_200k
@@ -115,12 +114,36 @@ meas tran vcm_high_loop find v(vcm) at=cross_high_loop
 meas tran vcm_low_loop find v(vcm) at=cross_low_loop
 
 * TRIPS WITH SUM OFF VCM
-meas tran high_plus find v(vo) when v(drvs)=v(sw) rise=1 from=10u to=12.5u
-meas tran low_plus find v(vo) when v(drvs)=v(sw) fall=1 from=12.5u to=15u
-meas tran high_minus find v(vo) when v(drvs)=v(sw) rise=1 from=15u to=17.5u
-meas tran low_minus find v(vo) when v(drvs)=v(sw) fall=1 from=17.5u to=20u
+meas tran edge_high_plus when v(drvs)=v(sw) rise=1 from=10u to=12.5u
+meas tran edge_low_plus when v(drvs)=v(sw) fall=1 from=12.5u to=15u
+meas tran edge_high_minus when v(drvs)=v(sw) rise=1 from=15u to=17.5u
+meas tran edge_low_minus when v(drvs)=v(sw) fall=1 from=17.5u to=20u
+meas tran high_plus find v(vo) at=edge_high_plus
+meas tran low_plus find v(vo) at=edge_low_plus
+meas tran high_minus find v(vo) at=edge_high_minus
+meas tran low_minus find v(vo) at=edge_low_minus
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop
+* SUM AGAINST THE RIDING VCM
+* The loop's op-amp holds SUM on VCM while VCM rides, so every trip here is referred to the
+* preamp's own input, SUM - VCM at the reversal, and not to the bench source.
+meas tran sum_high_20k find v(sum) at=edge_high_20k
+meas tran sum_low_20k find v(sum) at=edge_low_20k
+meas tran sum_high_200k find v(sum) at=edge_high_200k
+meas tran sum_low_200k find v(sum) at=edge_low_200k
+meas tran vcm_edge_high_20k find v(vcm) at=edge_high_20k
+meas tran vcm_edge_low_20k find v(vcm) at=edge_low_20k
+meas tran vcm_edge_high_200k find v(vcm) at=edge_high_200k
+meas tran vcm_edge_low_200k find v(vcm) at=edge_low_200k
+meas tran sum_high_plus find v(sum) at=edge_high_plus
+meas tran sum_low_plus find v(sum) at=edge_low_plus
+meas tran sum_high_minus find v(sum) at=edge_high_minus
+meas tran sum_low_minus find v(sum) at=edge_low_minus
+meas tran vcm_high_plus find v(vcm) at=edge_high_plus
+meas tran vcm_low_plus find v(vcm) at=edge_low_plus
+meas tran vcm_high_minus find v(vcm) at=edge_high_minus
+meas tran vcm_low_minus find v(vcm) at=edge_low_minus
+
+foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop edge_high_plus edge_low_plus edge_high_minus edge_low_minus sum_high_20k sum_low_20k sum_high_200k sum_low_200k vcm_edge_high_20k vcm_edge_low_20k vcm_edge_high_200k vcm_edge_low_200k sum_high_plus sum_low_plus sum_high_minus sum_low_minus vcm_high_plus vcm_low_plus vcm_high_minus vcm_low_minus
   if $name > 1e8
     let failures = failures + 1
   end
@@ -128,19 +151,20 @@ end
 
 * LEVELS AND FIXED DELAYS
 * The level at which the current reverses on a ramp of slope s is taken as VH' + s td, a line
-* through the two slopes, so td is the fixed part of the delay and VH' the static level.
+* through the two slopes, so td is the fixed part of the delay and VH' the static level. Each
+* trip is VO at the reversal less g times the preamp's input there.
+let weight_high = (high_plus - high_minus)/((sum_high_plus - vcm_high_plus) - (sum_high_minus - vcm_high_minus))
+let weight_low = (low_plus - low_minus)/((sum_low_plus - vcm_low_plus) - (sum_low_minus - vcm_low_minus))
 let fast = 0.8*$supply/0.32u
 let slow = 0.8*$supply/3.2u
-let trip_high_20k = $ladder_vh + fast*(edge_high_20k - cross_high_20k)
-let trip_high_200k = $ladder_vh + slow*(edge_high_200k - cross_high_200k)
-let trip_low_20k = $ladder_vl - fast*(edge_low_20k - cross_low_20k)
-let trip_low_200k = $ladder_vl - slow*(edge_low_200k - cross_low_200k)
+let trip_high_20k = $ladder_vh + fast*(edge_high_20k - cross_high_20k) - weight_high*(sum_high_20k - vcm_edge_high_20k)
+let trip_high_200k = $ladder_vh + slow*(edge_high_200k - cross_high_200k) - weight_high*(sum_high_200k - vcm_edge_high_200k)
+let trip_low_20k = $ladder_vl - fast*(edge_low_20k - cross_low_20k) - weight_low*(sum_low_20k - vcm_edge_low_20k)
+let trip_low_200k = $ladder_vl - slow*(edge_low_200k - cross_low_200k) - weight_low*(sum_low_200k - vcm_edge_low_200k)
 let delay_high_s = (trip_high_20k - trip_high_200k)/(fast - slow)
 let delay_low_s = (trip_low_200k - trip_low_20k)/(fast - slow)
 let high_v = trip_high_200k - slow*delay_high_s
 let low_v = trip_low_200k + slow*delay_low_s
-let weight_high = (high_plus - high_minus)/20m
-let weight_low = (low_plus - low_minus)/20m
 
 echo "high_v = $&high_v"
 echo "low_v = $&low_v"

@@ -13,8 +13,6 @@ weight_high = 2.90525
 weight_low = 3.45987
 unity_rad_s = 440400000.0
 beta = 0.6568552378186878
-ride_high_s = 1.6647202057613168e-09
-ride_low_s = 1.8258187576719575e-09
 lead_high_s = 6.025396825396825e-10
 lead_low_s = 5.343915343915344e-10
 tap_time_high_s = 1.0630516983971755e-07

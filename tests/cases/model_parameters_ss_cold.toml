@@ -13,8 +13,6 @@ weight_high = 2.8621
 weight_low = 3.23295
 unity_rad_s = 287427000.0
 beta = 0.71126035460556
-ride_high_s = 1.6582698687459387e-09
-ride_low_s = 1.584166506822612e-09
 lead_high_s = 8.439766081871344e-10
 lead_low_s = 7.312280701754387e-10
 tap_time_high_s = 1.8860574704764563e-07

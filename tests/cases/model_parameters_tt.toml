@@ -5,16 +5,14 @@ switch_high_ohm = 17.9561
 switch_low_ohm = 15.6338
 vdd_v = 1.8
 vcm_v = 0.899731
-high_v = 1.34263
-low_v = 0.438012
-delay_high_s = 1.91611e-09
-delay_low_s = 1.70733e-09
-weight_high = 2.87825
-weight_low = 3.31105
+high_v = 1.34282
+low_v = 0.437834
+delay_high_s = 3.60697e-09
+delay_low_s = 3.464e-09
+weight_high = 2.87537
+weight_low = 3.30892
 unity_rad_s = 371237000.0
 beta = 0.6845373510568799
-ride_high_s = 1.7203406851851852e-09
-ride_low_s = 1.7464358049382715e-09
 lead_high_s = 7.02e-10
 lead_low_s = 6.593333333333333e-10
 tap_time_high_s = 1.3804375185036752e-07

@@ -5,12 +5,12 @@ switch_high_ohm = 16.1946
 switch_low_ohm = 16.529
 vdd_v = 1.89
 vcm_v = 0.945506
-high_v = 1.39769
-low_v = 0.536971
-delay_high_s = 1.20811e-09
-delay_low_s = 9.57556e-10
-weight_high = 2.90525
-weight_low = 3.45987
+high_v = 1.39778
+low_v = 0.536929
+delay_high_s = 2.87996e-09
+delay_low_s = 2.80042e-09
+weight_high = 2.9034
+weight_low = 3.44823
 unity_rad_s = 440400000.0
 beta = 0.6568552378186878
 lead_high_s = 6.025396825396825e-10

@@ -5,12 +5,12 @@ switch_high_ohm = 20.587
 switch_low_ohm = 15.8851
 vdd_v = 1.71
 vcm_v = 0.85425
-high_v = 1.28178
-low_v = 0.377449
-delay_high_s = 3.19333e-09
-delay_low_s = 2.94189e-09
-weight_high = 2.8621
-weight_low = 3.23295
+high_v = 1.28207
+low_v = 0.377121
+delay_high_s = 4.85609e-09
+delay_low_s = 4.57738e-09
+weight_high = 2.85728
+weight_low = 3.23158
 unity_rad_s = 287427000.0
 beta = 0.71126035460556
 lead_high_s = 8.439766081871344e-10

@@ -233,7 +233,7 @@ def loop_parts(columns, bench, block):
     return parts, capacitance, ideal_period, stretches
 
 
-def osc_period(columns, vdd, settle_fraction=0.45, least=3):
+def osc_period(columns, vdd, settle_fraction=0.45, least=2):
     time = column(columns, "time")
     edges = crossings(time, column(columns, "v(osc)"), vdd / 2, 1)
     edges = edges[edges > settle_fraction * time[-1]]

@@ -91,7 +91,7 @@ Every figure is from the whole CI run at commit 8863016, with the op-amp, compar
 
 The intercept misses at the two crossings because the loop delay of about 2 ns a crossing is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 809 cells on a die of 147 x 147 um.
 
-The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at tt, ss_cold and ss_cold with low R and C, 12 points between 20.0 and 21.1 kOhm at ff_hot (worst -1.61 %), and 62 points between 20.0 and 26.1 kOhm at ff_hot with high R and C (worst -2.13 %). The transistor loop at those corners reads -0.29 % and -1.12 % at 20 kOhm, because the model misses a fixed time of about 4.3 ns a period that the transistors show (error budget), so these listed points are the model's and not the circuit's.
+The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at tt, ss_cold and ss_cold with low R and C, 12 points between 20.0 and 21.1 kOhm at ff_hot (worst -1.61 %), and 62 points between 20.0 and 26.1 kOhm at ff_hot with high R and C (worst -2.13 %). The transistor loop at those corners reads -0.29 % and -1.12 % at 20 kOhm, because the model misses a fixed time of about 4.3 ns a period that the transistors show (error budget), so these listed points are the model's and not the circuit's. Once the model read the loop delay as the loop sees it (error budget, below), it listed no point beyond 1.5 % at any corner, with the worst at +1.49 % at ss_cold with low R and C (model testbench at commit 25d858b, single runs).
 
 ## Error budget
 
@@ -106,7 +106,7 @@ The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, 
 | intercept of the transistor loop | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns |
 | loop time that the model misses | +4.05 ns | +4.66 ns | +4.29 ns | +4.16 ns | +4.29 ns |
 
-The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing, and its cause is not found (design notes).
+The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing. Its cause was found later. The comparator deck held SUM on a bench source while the ladder's VCM rode with the VO ramp, so it read the loop delay 1.1 to 1.3 ns a crossing short (design notes, loop time at the reversal). The model now reads the delay as the loop sees it and carries the ride of VCM as a term of its own, and its intercept through 20 and 50 kOhm lies within 0.11 to 0.80 ns of the transistor loop's at the five corners. The table above is from the model before that change.
 
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|

@@ -105,7 +105,7 @@ Each attempt was run with the intercept testbench at tt / ss_cold / ff_hot / ss_
 3. With the triode bias: -0.46 / +2.31 / -2.60 / +6.07 / -6.84 ns.
 4. With wide clamp devices: -1.88 / +0.79 / -5.68 / +4.69 / -10.17 ns. The delay at tt fell to 1.67 and 1.28 ns, but the spread over the corners grew, so it was not kept.
 5. With 2.5 uA units and a 4-unit clamp: -1.92 / -0.14 / -2.90 / +3.87 / -7.11 ns. This design was kept until the comparator was drawn. The three corners of the specification are inside 3 ns, and the two crossings of passives against transistors are not. After the faster switch drivers went in and the switches were extracted, the whole signoff run at commit 54f6dca reads -1.56 / +0.20 / -2.68 / +4.22 / -6.85 ns, the best figure, with the op-amp, intcap and switches extracted and the comparator as a schematic.
-6. With the comparator drawn and extracted as well: +0.38 / +3.59 / -1.31 / +7.52 / -5.50 ns (intercept testbench, single runs, all four blocks extracted). We ran the tt case again on edited copies of the extracted netlist. Without the couplings between the comparator's inner nets it read -1.91 ns, and with the couplings from VO and SUM to VCM, VH and VL moved onto ground it read +2.19 ns. The inner capacitance therefore adds about 2.3 ns, and the 11 fF between the VO and VCM wiring takes about 1.8 ns off, because the ladder's impedance turns it into a VCM step that follows each ramp. Moving the inner couplings onto ground a group at a time (decision stage, preamp nodes, bias and restoring chains) changed the figure by 0.05 to 0.7 ns, so no single net carries it. comp_delay does not show the added time (1.97 ns at tt extracted against 2.10 ns on the schematic without wire loads), and its cause is not found.
+6. With the comparator drawn and extracted as well: +0.38 / +3.59 / -1.31 / +7.52 / -5.50 ns (intercept testbench, single runs, all four blocks extracted). We ran the tt case again on edited copies of the extracted netlist. Without the couplings between the comparator's inner nets it read -1.91 ns, and with the couplings from VO and SUM to VCM, VH and VL moved onto ground it read +2.19 ns. The inner capacitance therefore adds about 2.3 ns, and the 11 fF between the VO and VCM wiring takes about 1.8 ns off, because the ladder's impedance turns it into a VCM step that follows each ramp. Moving the inner couplings onto ground a group at a time (decision stage, preamp nodes, bias and restoring chains) changed the figure by 0.05 to 0.7 ns, so no single net carries it. comp_delay does not show the added time (1.97 ns at tt extracted against 2.10 ns on the schematic without wire loads), because it holds SUM on a bench source while VCM rides (Loop time at the reversal, below).
 7. With the sizes of attempt 4 at the spread of g (below) on the drawn comparator: -0.56 / +1.87 / -2.06 / +6.01 / -6.43 ns, and ratio20k +1.35 % at ss_cold_low_rc and -1.12 % at ff_hot_high_rc (single runs, all four blocks extracted). The two crossings now sit about equally far out, so the count ratio was left at 6 to 2.
 
 The loop delay of this design is 2.07 / 3.12 / 1.45 ns on the VH edge and 2.17 / 3.15 / 1.52 ns on the VL edge at tt / ss_cold / ff_hot (comp_delay through the schematic switches). Shifting g moves all five corners together, and the two crossings are 11 ns apart, so no count ratio puts both inside 3 ns. Closing them needs a loop delay near 1 ns, so that d falls from about 1 to about 0.3, or a Miller capacitor whose value does not follow the MIM corner. The kit's vertical parallel-plate capacitors move even more with the capacitance corner (1.14 to 1.3 times at the high corner), so they are no way out.
@@ -142,12 +142,92 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 
 ## Model
 
-- **Intercept short by about 4.6 ns.** The model meets the model_period row at 50 kOhm (-0.26 % at tt, model bench), but against the intercept testbench at tt it is -4.08 / -2.57 / -1.34 / +0.32 ns off at 20 / 50 / 100 / 200 kOhm, a fixed time of about -4.6 ns and a slope error worth about 6 fF of shunt. Probing the 20 kOhm loop at tt showed the current reversing about 2.0 ns (VH) and 2.1 ns (VL) later on the VO ramp than the static trip level, g e and td predict. The ladder taps ride outward by 0.6 to 0.8 mV during the loop (about 0.4 ns of it), the op-amp's input error is 7 % above s/wu, and SUM jumps 41 mV at a reversal where the shunt alone gives 12 mV. This is the same loop time that comp_delay does not show (Comparator layout, above), and its cause is not found. The model's conversion over the sensor range is therefore pessimistic at 20 kOhm, and at ff_hot it lists misses that the ratio20k testbench does not show.
+- **Intercept short by about 4.6 ns.** The model meets the model_period row at 50 kOhm (-0.26 % at tt, model bench), but against the intercept testbench at tt it is -4.08 / -2.57 / -1.34 / +0.32 ns off at 20 / 50 / 100 / 200 kOhm, a fixed time of about -4.6 ns and a slope error worth about 6 fF of shunt. Probing the 20 kOhm loop at tt showed the current reversing about 2.0 ns (VH) and 2.1 ns (VL) later on the VO ramp than the static trip level, g e and td predict. The ladder taps ride outward by 0.6 to 0.8 mV during the loop (about 0.4 ns of it), the op-amp's input error is 7 % above s/wu, and SUM jumps 41 mV at a reversal where the shunt alone gives 12 mV. This is the same loop time that comp_delay does not show (Comparator layout, above). Its cause was found later (Loop time at the reversal, below). The model's conversion over the sensor range is therefore pessimistic at 20 kOhm, and at ff_hot it lists misses that the ratio20k testbench does not show.
 - **Noise analysis that returned nothing.** `.noise` with a `lin 1` sweep gave no spectrum until its input source carried `ac 1`, and in that mode the spectrum sits in the current plot, not in a plot named noise1.
 - **Operating-point vectors lost.** Vectors of the operating point are gone once the transient runs, so the ladder levels are kept as ngspice variables with `set`.
 - **C read through the bottom plate.** Sensing intcap at its VO plate counted the bottom-plate parasitic into C. C now comes from a lone copy between its plates, as intcap_value reads it, and the SUM load from the current that C feeds into SUM in the wired loop.
 - **Comparator deck too slow.** Slow ramps over the whole swing cost 144 CPU-s a corner. Two fast slopes and ramps that slow down only near each window level give the same levels and g in 49 CPU-s.
 - **Convergence warnings taken as failures.** The bench first rejected ff_hot on "Dynamic gmin stepping failed", which ngspice follows with true gmin stepping that converges. Those warnings are now ignored, and a run that never converges still prints no values and fails.
+
+## Loop time at the reversal
+
+The model missed 4.1 to 4.7 ns a period against the transistor loop, nearly the same at all five corners. We timed one reversal's parts inside the running loop to find it.
+
+The reversal testbench runs the 20 kOhm loop with the four drawn blocks extracted and the bias and ladder as schematic, as signoff simulates them. Beside it a second comparator with its own bias, ladder, op-amp load and switches sees bench ramps at the 20 kOhm slope, with SUM 10 mV above and then below VCM for g, and then at a quarter of that slope near each level for the static trip levels. The loop's last whole period is cut at its two crossings, from the middle of one ramp to the middle of the next, and the charge on C over each stretch is split into parts, each the time it adds to the period. The parts and the period's excess over the ideal ramps agree within 0.1 ns at every corner, against the ±0.5 ns of the reversal_residual row. One corner costs 2.1 to 2.8 CPU-minutes, because the loop needs about 1 us to settle and the bench comparator's ramps run while it does.
+
+The figures below are from `signoff sim -j 1 signoff/ohmmeter.toml reversal --corner CORNER --out build/runs/CORNER-reversal` with the four drawn blocks extracted, one run a corner at commit 679ef65. Each cell gives the VH crossing, then the VL crossing.
+
+| ns a crossing | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| VO past its static level and g e, to POL | 3.07 / 3.22 | 4.20 / 4.30 | 2.44 / 2.69 | 4.13 / 4.22 | 2.45 / 2.70 |
+| of which the level's own tap ride | 0.19 / 0.13 | 0.19 / 0.13 | 0.17 / 0.11 | 0.20 / 0.14 | 0.14 / 0.10 |
+| POL to the resistor current's reversal | 0.36 / 0.31 | 0.46 / 0.38 | 0.30 / 0.27 | 0.46 / 0.38 | 0.30 / 0.27 |
+| bench comparator, SUM referred to its riding VCM | 3.03 / 3.14 | 4.22 / 4.17 | 2.36 / 2.64 | 4.29 / 4.32 | 2.32 / 2.57 |
+| bench comparator, SUM referred to the resting VCM | 1.84 / 2.03 | 3.11 / 3.20 | 1.11 / 1.52 | 3.08 / 3.02 | 1.19 / 1.85 |
+| comp_delay (whole CI run at commit 8863016) | 1.83 | 3.05 | 1.15 | not run | not run |
+
+| mV at POL's edge | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| VCM ride | +1.70 / -1.50 | +1.47 / -1.34 | +1.80 / -1.62 | +1.78 / -1.57 | +1.41 / -1.40 |
+| VH ride | +0.86 / -0.69 | +0.71 / -0.60 | +0.91 / -0.73 | +0.98 / -0.78 | +0.59 / -0.55 |
+| VL ride | +0.54 / -0.56 | +0.43 / -0.47 | +0.58 / -0.60 | +0.68 / -0.67 | +0.28 / -0.41 |
+| VCM ride on the bench's fast ramp | +2.53 / -2.23 | +2.36 / -2.04 | +2.64 / -2.36 | +2.26 / -2.09 | +2.70 / -2.20 |
+
+| ns of period | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| trip, VO past level, g e and the level's ride | 5.75 / 6.18 | 8.01 / 8.35 | 4.53 / 5.15 | 7.84 / 8.16 | 4.62 / 5.20 |
+| the level's own tap ride | 0.38 / 0.25 | 0.38 / 0.25 | 0.34 / 0.23 | 0.41 / 0.28 | 0.28 / 0.20 |
+| POL to the current's reversal | 0.73 / 0.63 | 0.92 / 0.76 | 0.60 / 0.54 | 0.92 / 0.76 | 0.60 / 0.54 |
+| VCM at POL's edge | -0.76 / -0.67 | -0.78 / -0.71 | -0.68 / -0.61 | -0.74 / -0.65 | -0.68 / -0.67 |
+| VCM ride over the rest of the crossing | 0.07 / 0.07 | 0.09 / 0.09 | 0.07 / 0.08 | 0.06 / 0.07 | 0.10 / 0.10 |
+| charge lost while SUM recovers | 0.10 / 0.08 | 0.13 / 0.10 | 0.10 / 0.08 | 0.16 / 0.12 | 0.07 / 0.05 |
+| g e, the preamp's early trip on the op-amp error | -16.64 / -18.20 | -21.05 / -23.04 | -14.35 / -15.66 | -16.56 / -18.10 | -18.25 / -19.94 |
+| op-amp input error over the ramps and at POL | 8.45 / 8.35 | 10.92 / 11.21 | 7.12 / 6.57 | 8.64 / 8.86 | 9.00 / 8.32 |
+| switch resistance and drive edge | 0.18 / 0.17 | 0.22 / 0.23 | 0.15 / 0.12 | 0.17 / 0.18 | 0.18 / 0.16 |
+| shunt, SUM pin and the chip's SUM load | -1.52 / -1.46 | -1.16 / -1.06 | -1.66 / -1.58 | -1.24 / -1.08 | -1.66 / -1.59 |
+| static level against the ladder tap | -0.86 / +7.65 | +2.83 / +28.85 | -5.58 / -21.78 | +2.16 / +22.57 | -6.97 / -27.70 |
+| period | 396.66 | 472.53 | 314.82 | 373.76 | 399.40 |
+| excess over the ideal ramps | -1.18 | 25.50 | -36.27 | 23.06 | -48.11 |
+| residual, excess less the parts | -0.10 | -0.02 | -0.07 | +0.08 | -0.08 |
+
+The static levels sit off the ladder's taps by the comparator's own offset, so their time grows with R and sets the slope, not the intercept. The g e and op-amp error rows together are the op-amp family of the fixed time.
+
+### Cause
+
+The comparator's delay in the loop is 1.1 to 1.3 ns a crossing longer than a testbench with SUM on a bench source reads, at every corner. The ladder's VCM tap carries 11.35 fF to VO and 11.08 fF to SUM in the extracted comparator, and more through the SUM pair's gates, over a tap resistance of 44.8 kOhm (four 22.4 kOhm units each way) and a 2 pF decoupling MIM. VCM therefore rides 2.3 to 2.7 mV ahead of a bench ramp at the 20 kOhm slope. A deck that holds SUM on a source sees that ride as an input of the SUM pair, so the preamp trips g r / s early, about 1.2 ns at g near 3. In the loop the op-amp holds SUM on VCM as it rides, so the preamp never sees it. The decks that hold SUM are comp_delay and the model's comparator deck, and their reading matches comp_delay at the three corners where both were run. The model took its delay from that deck, so each crossing lost about 1.2 ns, counted 1 + s_in/s_out times a period, which is the 4.1 to 4.7 ns. The time follows g C_c R_tap, a ratio of units times a wiring capacitance times a poly resistance, which is why it moves neither with the transistor corner nor with the MIM corner.
+
+In the loop the ride has a second, smaller effect of its own. SUM follows VCM, so C swings r less at each trip. With the ride over the rest of each crossing the period loses 1.14 to 1.31 ns at 20 kOhm, nearly the same at the five corners (VCM rows, above).
+
+### Model term
+
+The model's comparator deck now refers each trip to the preamp's own input, VO - g (SUM - VCM) at the reversal, with g from the ramps with SUM off VCM read the same way. Its delay then holds the time that the ride hid, 3.61 / 3.46 ns at tt against 1.92 / 1.71 ns before, and no correction for it is needed. The ride of VCM is carried as the tap term,
+
+    r = C_c R_tap s tanh(T / (2 R_tap C_tap)),    t_tap = -(r_high + r_low) (1/s_rise + 1/s_fall),
+
+with C_c R_tap read from the deck's slow ramp and the tap's time constant from a triangle at the 20 kOhm slope (loop_ride_v in the model). The model_intercept row compares the model's line through 20 and 50 kOhm with the transistor loop's through the same two points (`signoff sim -j 2 signoff/ohmmeter.toml model --corner CORNER`, extracted layout, commit 25d858b).
+
+| corner | loop intercept, ns | model intercept, ns | gap, ns |
+|---|---|---|---|
+| tt | +0.43 | +1.23 | +0.80 |
+| ss_cold | +2.67 | +2.78 | +0.11 |
+| ff_hot | -0.73 | -0.28 | +0.45 |
+| ss_cold_low_rc | +6.56 | +7.12 | +0.56 |
+| ff_hot_high_rc | -4.83 | -4.36 | +0.47 |
+
+With the delay read this way the model lists no conversion miss over 20 to 200 kOhm at any of the five corners, where it listed 12 at ff_hot and 62 at ff_hot_high_rc before. Its worst points are +0.18 / +0.40 / -0.15 / +1.49 / -0.94 % at tt / ss_cold / ff_hot / ss_cold_low_rc / ff_hot_high_rc, and model_period reads +0.22 / +0.13 / +0.30 / +0.18 / +0.21 % at 50 kOhm.
+
+The gap stays positive. The deck's delay is a line through the 20 and 200 kOhm slopes, and at the 20 kOhm slope it reads 0.3 to 0.5 ns a crossing longer than the loop's own (3.61 against 3.07 ns at tt, 2.88 against 2.44 ns at ff_hot).
+
+### What was done about it
+
+The time that the model missed is the comparator's own delay in the loop, which the decks hid. Quieting the tap only makes the decks read it, and removes none of it from the loop. It belongs to the logic family and is budgeted at its loop value, 2.4 to 4.3 ns a crossing, not at comp_delay's. The VCM ride's own share in the loop is absorbed in d as before. It reads -1.29 ns a period at tt, -1.26 ns at ss_cold_low_rc and -1.15 ns at ff_hot_high_rc, so it costs 0.03 and 0.14 ns at the two crossings.
+
+### Attempts
+
+- **10 pF on VCM, not kept.** Five 2 pF units on VCM instead of one cut the bench's VCM ride from +2.53 / -2.23 to +1.09 / -0.60 mV and the hidden time from 1.19 / 1.11 to 0.39 / -0.05 ns a crossing (reversal testbench, tt). The tap's time constant grew to about 450 ns, though, and VCM was still 12 mV low 2.4 us after enable, so the 20 kOhm periods drifted by 2 ns over the last five and the parts missed the residual row (-1.91 ns). ratio20k read +0.070 % against +0.036 % with 2 pF (tt, single runs, its sensor periods start 10 us after enable). Most of the 1.3 ns that the ride takes off the loop would also come back, with no change of g to absorb it. The coupling is better cut where it enters, in the comparator's wiring, which cuts the hidden time and the loop's share alike.
+- **Correction fitted to the ride.** The model first kept the held deck's delay and added g (r_fast - r_slow) / (s_fast - s_slow) for the hidden time, with r the VCM ride at each slope. It met the row at tt and ss_cold (+0.81 and -0.05 ns, model bench at commit c143a78, not run at the other corners), and its sum at tt (3.64 / 3.45 ns) is what the deck now reads directly. It rested on a ride linear in slope and read at two slopes, so the deck now refers the trips to VCM instead.
+- **Reversal testbench too slow.** The first deck ran 4.6 us at a 0.5 ns step and cost 4 CPU-minutes a corner. The weight ramps now serve as the fast ones, the slow ramps run at a quarter slope over 0.18 VDD, and the step is 1 ns, for 2.76 us and about 2.1 CPU-minutes, with each crossing's loop delay within 0.1 ns of the longer run's. A 0.2 ns step cost as much as the longer deck.
+- **Two edges short at ss_cold.** With 2.76 us of loop, the slow corners leave three settled OSC edges after 45 % of the run, where four were asked. The period now averages two whole periods, which are settled within 0.2 ns from the second period on.
 
 ## Counter
 

@@ -155,7 +155,7 @@ The model missed 4.1 to 4.7 ns a period against the transistor loop, nearly the 
 
 The reversal testbench runs the 20 kOhm loop with the four drawn blocks extracted and the bias and ladder as schematic, as signoff simulates them. Beside it a second comparator with its own bias, ladder, op-amp load and switches sees bench ramps at the 20 kOhm slope, with SUM 10 mV above and then below VCM for g, and then at a quarter of that slope near each level for the static trip levels. The loop's last whole period is cut at its two crossings, from the middle of one ramp to the middle of the next, and the charge on C over each stretch is split into parts, each the time it adds to the period. The parts and the period's excess over the ideal ramps agree within 0.1 ns at every corner, against the ±0.5 ns of the reversal_residual row. One corner costs 2.1 to 2.8 CPU-minutes, because the loop needs about 1 us to settle and the bench comparator's ramps run while it does.
 
-The figures below are from `signoff sim -j 1 signoff/ohmmeter.toml reversal --corner CORNER --out build/runs/CORNER-reversal` with the four drawn blocks extracted, one run a corner at commit 679ef65. Each cell gives the VH crossing, then the VL crossing.
+The figures below are from `signoff sim -j 1 signoff/ohmmeter.toml reversal --corner CORNER --out build/runs/CORNER-reversal` with the four drawn blocks extracted, one run a corner at commit 679ef65, and comp_delay from `signoff sim -j 1 signoff/ohmmeter.toml comp_delay --corner CORNER` at commit 551c08c. comp_delay's taps are bench resistors and capacitors, so it reads the same at ss_cold_low_rc as at ss_cold, and it was not run at ff_hot_high_rc. Each cell gives the VH crossing, then the VL crossing.
 
 | ns a crossing | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The figures below are from `signoff sim -j 1 signoff/ohmmeter.toml reversal --co
 | POL to the resistor current's reversal | 0.36 / 0.31 | 0.46 / 0.38 | 0.30 / 0.27 | 0.46 / 0.38 | 0.30 / 0.27 |
 | bench comparator, SUM referred to its riding VCM | 3.03 / 3.14 | 4.22 / 4.17 | 2.36 / 2.64 | 4.29 / 4.32 | 2.32 / 2.57 |
 | bench comparator, SUM referred to the resting VCM | 1.84 / 2.03 | 3.11 / 3.20 | 1.11 / 1.52 | 3.08 / 3.02 | 1.19 / 1.85 |
-| comp_delay (whole CI run at commit 8863016) | 1.83 | 3.05 | 1.15 | not run | not run |
+| comp_delay, fixed part | 1.83 / 1.65 | 3.05 / 2.81 | 1.15 / 1.03 | 3.05 / 2.81 | not run |
 
 | mV at POL's edge | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ The static levels sit off the ladder's taps by the comparator's own offset, so t
 
 ### Cause
 
-The comparator's delay in the loop is 1.1 to 1.3 ns a crossing longer than a testbench with SUM on a bench source reads, at every corner. The ladder's VCM tap carries 11.35 fF to VO and 11.08 fF to SUM in the extracted comparator, and more through the SUM pair's gates, over a tap resistance of 44.8 kOhm (four 22.4 kOhm units each way) and a 2 pF decoupling MIM. VCM therefore rides 2.3 to 2.7 mV ahead of a bench ramp at the 20 kOhm slope. A deck that holds SUM on a source sees that ride as an input of the SUM pair, so the preamp trips g r / s early, about 1.2 ns at g near 3. In the loop the op-amp holds SUM on VCM as it rides, so the preamp never sees it. The decks that hold SUM are comp_delay and the model's comparator deck, and their reading matches comp_delay at the three corners where both were run. The model took its delay from that deck, so each crossing lost about 1.2 ns, counted 1 + s_in/s_out times a period, which is the 4.1 to 4.7 ns. The time follows g C_c R_tap, a ratio of units times a wiring capacitance times a poly resistance, which is why it moves neither with the transistor corner nor with the MIM corner.
+The comparator's delay in the loop is 1.1 to 1.3 ns a crossing longer than a testbench with SUM on a bench source reads, at every corner. The ladder's VCM tap carries 11.35 fF to VO and 11.08 fF to SUM in the extracted comparator, and more through the SUM pair's gates, over a tap resistance of 44.8 kOhm (four 22.4 kOhm units each way) and a 2 pF decoupling MIM. VCM therefore rides 2.3 to 2.7 mV ahead of a bench ramp at the 20 kOhm slope. A deck that holds SUM on a source sees that ride as an input of the SUM pair, so the preamp trips g r / s early, about 1.2 ns at g near 3. In the loop the op-amp holds SUM on VCM as it rides, so the preamp never sees it. The decks that hold SUM are comp_delay and the model's comparator deck. The bench comparator reads like comp_delay once its SUM is referred to the resting VCM, within 0.4 ns a crossing at the four corners where both were run. The model took its delay from that deck, so each crossing lost about 1.2 ns, counted 1 + s_in/s_out times a period, which is the 4.1 to 4.7 ns. The time follows g C_c R_tap, a ratio of units times a wiring capacitance times a poly resistance, which is why it moves neither with the transistor corner nor with the MIM corner.
 
 In the loop the ride has a second, smaller effect of its own. SUM follows VCM, so C swings r less at each trip. With the ride over the rest of each crossing the period loses 1.14 to 1.31 ns at 20 kOhm, nearly the same at the five corners (VCM rows, above).
 

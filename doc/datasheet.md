@@ -106,7 +106,7 @@ The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, 
 | intercept of the transistor loop | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns |
 | loop time that the model misses | +4.05 ns | +4.66 ns | +4.29 ns | +4.16 ns | +4.29 ns |
 
-The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing. Its cause was found later. The comparator deck held SUM on a bench source while the ladder's VCM rode with the VO ramp, so it read the loop delay 1.1 to 1.3 ns a crossing short (design notes, loop time at the reversal). The model now reads the delay as the loop sees it and carries the ride of VCM as a term of its own, and its intercept through 20 and 50 kOhm lies within 0.11 to 0.80 ns of the transistor loop's at the five corners. The table above is from the model before that change.
+The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing. Its cause was found later. The comparator deck held SUM on a bench source while the ladder's VCM rode with the VO ramp, so it read the loop delay about 1.2 ns a crossing short (design notes, loop time at the reversal). The model now reads the delay as the loop sees it and carries the ride of VCM as a term of its own, and its intercept through 20 and 50 kOhm lies within 0.11 to 0.80 ns of the transistor loop's at the five corners. The table above is from the model before that change.
 
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|

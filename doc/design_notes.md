@@ -194,7 +194,7 @@ The static levels sit off the ladder's taps by the comparator's own offset, so t
 
 ### Cause
 
-The comparator's delay in the loop is 1.1 to 1.3 ns a crossing longer than a testbench with SUM on a bench source reads, at every corner. The ladder's VCM tap carries 11.35 fF to VO and 11.08 fF to SUM in the extracted comparator, and more through the SUM pair's gates, over a tap resistance of 44.8 kOhm (four 22.4 kOhm units each way) and a 2 pF decoupling MIM. VCM therefore rides 2.3 to 2.7 mV ahead of a bench ramp at the 20 kOhm slope. A deck that holds SUM on a source sees that ride as an input of the SUM pair, so the preamp trips g r / s early, about 1.2 ns at g near 3. In the loop the op-amp holds SUM on VCM as it rides, so the preamp never sees it. The decks that hold SUM are comp_delay and the model's comparator deck. The bench comparator reads like comp_delay once its SUM is referred to the resting VCM, within 0.06 ns on the VH edge and 0.5 ns on the VL edge at the four corners where both were run. The model took its delay from that deck, so each crossing lost about 1.2 ns, counted 1 + s_in/s_out times a period, which is the 4.1 to 4.7 ns. The time follows g C_c R_tap, a ratio of units times a wiring capacitance times a poly resistance, which is why it moves neither with the transistor corner nor with the MIM corner.
+The comparator's delay in the loop is 1.05 to 1.33 ns a crossing longer than the bench comparator reads with SUM held on a bench source (0.85 ns on the VL edge at ff_hot_high_rc), and 1.1 to 1.7 ns longer than comp_delay, at every corner. The ladder's VCM tap carries 11.35 fF to VO and 11.08 fF to SUM in the extracted comparator, and more through the SUM pair's gates, over a tap resistance of 44.8 kOhm (four 22.4 kOhm units each way) and a 2 pF decoupling MIM. VCM therefore rides 2.3 to 2.7 mV ahead of a bench ramp at the 20 kOhm slope. A deck that holds SUM on a source sees that ride as an input of the SUM pair, so the preamp trips g r / s early, about 1.2 ns at g near 3. In the loop the op-amp holds SUM on VCM as it rides, so the preamp never sees it. The decks that held SUM were comp_delay and the model's comparator deck. The bench comparator reads like comp_delay once its SUM is referred to the resting VCM, within 0.06 ns on the VH edge and 0.5 ns on the VL edge at the four corners where both were run. The model took its delay from that deck, so each crossing lost about 1.2 ns, counted 1 + s_in/s_out times a period, which is most of the 4.1 to 4.7 ns. The time follows g C_c R_tap, a ratio of units times a wiring capacitance times a poly resistance, which is why it moves neither with the transistor corner nor with the MIM corner.
 
 In the loop the ride has a second, smaller effect of its own. SUM follows VCM, so C swings r less at each trip. With the ride over the rest of each crossing the period loses 1.14 to 1.31 ns at 20 kOhm, nearly the same at the five corners (VCM rows, above).
 

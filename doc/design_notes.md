@@ -226,7 +226,7 @@ The time that the model missed is the comparator's own delay in the loop, which 
 
 - **10 pF on VCM, not kept.** Five 2 pF units on VCM instead of one cut the bench's VCM ride from +2.53 / -2.23 to +1.09 / -0.60 mV and the hidden time from 1.19 / 1.11 to 0.39 / -0.05 ns a crossing (reversal testbench, tt). The tap's time constant grew to about 450 ns, though, and VCM was still 12 mV low 2.4 us after enable, so the 20 kOhm periods drifted by 2 ns over the last five and the parts missed the residual row (-1.91 ns). ratio20k read +0.070 % against +0.036 % with 2 pF (tt, single runs, its sensor periods start 10 us after enable). Most of the 1.3 ns that the ride takes off the loop would also come back, with no change of g to absorb it. The coupling is better cut where it enters, in the comparator's wiring, which cuts the hidden time and the loop's share alike.
 - **Correction fitted to the ride.** The model first kept the held deck's delay and added g (r_fast - r_slow) / (s_fast - s_slow) for the hidden time, with r the VCM ride at each slope. It met the row at tt and ss_cold (+0.81 and -0.05 ns, model bench at commit c143a78, not run at the other corners), and its sum at tt (3.64 / 3.45 ns) is what the deck now reads directly. It rested on a ride linear in slope and read at two slopes, so the deck now refers the trips to VCM instead.
-- **Reversal testbench too slow.** The first deck ran 4.6 us at a 0.5 ns step and cost 4 CPU-minutes a corner. The weight ramps now serve as the fast ones, the slow ramps run at a quarter slope over 0.18 VDD, and the step is 1 ns, for 2.76 us and about 2.1 CPU-minutes, with each crossing's loop delay within 0.1 ns of the longer run's. A 0.2 ns step cost as much as the longer deck.
+- **Reversal testbench too slow.** The first deck ran 4.6 us at a 0.5 ns step and cost 4 CPU-minutes a corner. The weight ramps now serve as the fast ones, the slow ramps run at a quarter slope over 0.18 VDD, and the step is 1 ns, for 2.76 us and about 2.1 CPU-minutes, with each crossing's loop delay within 0.1 ns of the longer run's. A 0.2 ns step cost as much as the longer deck, and a 2 ns step saved only 15 % and moved the bench comparator's delays by up to 0.12 ns. The time above a minute a corner is the loop's settling, about 1 us, with two chips running.
 - **Two edges short at ss_cold.** With 2.76 us of loop, the slow corners leave three settled OSC edges after 45 % of the run, where four were asked. The period now averages two whole periods, which are settled within 0.2 ns from the second period on.
 
 ## Counter

@@ -63,7 +63,7 @@ module counter #(
 
     // FAULT DETECTION
     logic running, checking, gate_open, gate_close;
-    logic timeout_now, short_now, overflow_now;
+    logic timeout_now, short_now, overflow_now, empty_gate_now;
 
     assign running = state == STARTUP || checking;
     assign checking = state == SETTLE || gate_open;
@@ -72,6 +72,11 @@ module counter #(
     assign timeout_now = running && watchdog == TIMER_BITS'(TIMEOUT_CLOCKS - 1) && !edge_seen;
     assign short_now = checking && edge_seen && interval_valid && interval < MIN_PERIOD_CLOCKS - 1;
     assign overflow_now = state == COUNT && ((edge_seen && periods == 16'hffff) || run_clocks == 16'hffff);
+
+    // A gate that closes with fewer than two edges holds no whole period, so the oscillator is
+    // slower than the gate allows. It counts as a timeout, because a gate shorter than the timeout
+    // ends before the watchdog can fire.
+    assign empty_gate_now = gate_close && (state == ARM || (periods == '0 && !edge_seen));
 
     // SEQUENCER
     always_ff @(posedge clk or negedge rst_n)
@@ -108,9 +113,9 @@ module counter #(
                 end
             end
 
-            if (timeout_now || short_now || overflow_now) begin
+            if (timeout_now || empty_gate_now || short_now || overflow_now) begin
                 // Fault: stop the loop at once and keep the counts of the finished channels.
-                error_timeout <= error_timeout | timeout_now;
+                error_timeout <= error_timeout | timeout_now | empty_gate_now;
                 error_short <= error_short | short_now;
                 error_overflow <= error_overflow | overflow_now;
                 en <= 1'b0;
@@ -162,13 +167,6 @@ module counter #(
                             run_clocks <= 16'd1;
                             periods <= '0;
                             last_clocks <= '0;
-                        end
-                        // A gate that closes before its first edge holds no whole period, so
-                        // the oscillator has stopped, even with a gate shorter than the timeout.
-                        if (gate_close) begin
-                            error_timeout <= 1'b1;
-                            en <= 1'b0;
-                            state <= FINISH;
                         end
                     end
 

@@ -6,14 +6,15 @@ module counter_tb;
     localparam longint CLOCK_PS = 31250;
     localparam longint FIRST_CLOCK_PS = 9871;   // must match the stimulus generator
     localparam int LONG_GATE_CLOCKS = 70000;
+    localparam int SHORT_GATE_CLOCKS = 1536;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic osc = 1'b0;
-    logic [1:0] start = 2'b00;
+    logic [2:0] start = 3'b000;
 
-    logic [1:0] en, sel, busy, done, error, error_overflow, error_timeout, error_short;
-    logic [15:0] sensor_periods[2], sensor_clocks[2], reference_periods[2], reference_clocks[2];
+    logic [2:0] en, sel, busy, done, error, error_overflow, error_timeout, error_short;
+    logic [15:0] sensor_periods[3], sensor_clocks[3], reference_periods[3], reference_clocks[3];
 
     // DEVICES UNDER TEST
     counter dut (
@@ -33,6 +34,16 @@ module counter_tb;
         .error_timeout(error_timeout[1]), .error_short(error_short[1]),
         .sensor_periods(sensor_periods[1]), .sensor_clocks(sensor_clocks[1]),
         .reference_periods(reference_periods[1]), .reference_clocks(reference_clocks[1])
+    );
+
+    // A gate shorter than the timeout can close on a single edge before the watchdog fires
+    counter #(.GATE_CLOCKS(SHORT_GATE_CLOCKS)) dut_short (
+        .clk(clk), .rst_n(rst_n), .start(start[2]), .osc(osc),
+        .en(en[2]), .sel(sel[2]), .busy(busy[2]), .done(done[2]),
+        .error(error[2]), .error_overflow(error_overflow[2]),
+        .error_timeout(error_timeout[2]), .error_short(error_short[2]),
+        .sensor_periods(sensor_periods[2]), .sensor_clocks(sensor_clocks[2]),
+        .reference_periods(reference_periods[2]), .reference_clocks(reference_clocks[2])
     );
 
     // CLOCK
@@ -101,7 +112,8 @@ module counter_tb;
             if (busy[selected] && done[selected]) done_while_busy++;
             if (en[selected] !== busy[selected]) en_apart_from_busy++;
             if (done[selected] && previous_done && counts_of(selected) !== previous_counts) counts_moved_after_done++;
-            if (en[1 - selected] || busy[1 - selected]) other_active++;
+            for (int other = 0; other < 3; other++)
+                if (other != selected && (en[other] || busy[other])) other_active++;
         end
         previous_en = en[selected];
         previous_sel = sel[selected];
@@ -206,7 +218,7 @@ module counter_tb;
         check(done_while_busy == 0, $sformatf("done high while busy at %0d edges", done_while_busy));
         check(en_apart_from_busy == 0, $sformatf("EN apart from busy at %0d edges", en_apart_from_busy));
         check(counts_moved_after_done == 0, "counts changed while done was high");
-        check(other_active == 0, "the other instance left idle");
+        check(other_active == 0, "another instance left idle");
 
         check(error_overflow[dut_index] == expected[4], $sformatf("overflow flag %b", error_overflow[dut_index]));
         check(error_timeout[dut_index] == expected[5], $sformatf("timeout flag %b", error_timeout[dut_index]));

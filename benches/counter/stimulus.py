@@ -12,6 +12,7 @@ CLOCK_PS = 31250
 FIRST_CLOCK_PS = 9871        # clock phase, not locked to OSC
 GATE_CLOCKS = 16000
 LONG_GATE_CLOCKS = 70000     # second instance, gate longer than a 16-bit clock count
+SHORT_GATE_CLOCKS = 1536     # third instance, gate shorter than the timeout
 STARTUP_CLOCKS = 512
 SETTLE_PERIODS = 2
 TIMEOUT_CLOCKS = 2048
@@ -48,6 +49,7 @@ class Outcome:
     overflow: int = 0
     timeout: int = 0
     short: int = 0
+    gate_edges: int = -1      # edges in a gate that closed with no whole period
     counts: list = field(default_factory=lambda: [0, 0, 0, 0])
 
 
@@ -89,8 +91,13 @@ def convert(waveform, start_edge, gate_clocks):
                  and edge - previous < MIN_PERIOD_CLOCKS)
         overflow = phase == "gate" and first is not None and (
             edge - first == COUNT_LIMIT or (detected and edges - 1 == COUNT_LIMIT))
-        if timeout or short or overflow:
-            outcome.timeout, outcome.short, outcome.overflow = int(timeout), int(short), int(overflow)
+        # a gate that closes with fewer than two edges holds no whole period
+        empty_gate = phase == "gate" and edge == gate_from + gate_clocks and edges + detected < 2
+        if timeout or empty_gate or short or overflow:
+            outcome.timeout = int(timeout or empty_gate)
+            outcome.short, outcome.overflow = int(short), int(overflow)
+            if empty_gate:
+                outcome.gate_edges = edges + detected
             outcome.en_fall = edge
             outcome.done_rise = edge + 1
             return outcome
@@ -115,8 +122,6 @@ def convert(waveform, start_edge, gate_clocks):
                 edges += 1
                 last = edge
             if edge == gate_from + gate_clocks:
-                if first is None:
-                    raise ValueError("a gate closed with no OSC edge, which no case should give")
                 outcome.counts[2 * channel] = edges - 1
                 outcome.counts[2 * channel + 1] = last - first
                 if channel == 0:
@@ -189,7 +194,7 @@ def periods_ps(corner_parameters, corner, sensor_ohm):
 
 def build(name, index, begin_edge, dut, sensor_ps, reference_ps, *, start_clocks=1,
           extra_start=None, stop_after_ps=None, reference_fault_ps=None, no_osc=False):
-    gate_clocks = LONG_GATE_CLOCKS if dut else GATE_CLOCKS
+    gate_clocks = (GATE_CLOCKS, LONG_GATE_CLOCKS, SHORT_GATE_CLOCKS)[dut]
     start_edge = begin_edge + 16
     starts = [(clock_ps(start_edge) - 10_000, clock_ps(start_edge + start_clocks - 1) + 10_000)]
     oscillator = Oscillator(SEED + index)
@@ -253,6 +258,15 @@ def cases(corner_parameters):
     mixed.append(("start_held_3_clocks", "tt", 60e3, {"start_clocks": 3}))
     mixed.append(("start_again_while_busy", "tt", 60e3, {"extra_start": 3000}))
 
+    # A period between half the short gate and the whole of it leaves exactly one edge in that
+    # gate, and one longer than the gate but inside the timeout leaves none.
+    mixed.append(("one_edge_in_short_gate", "tt", None,
+                  {"dut": 2, "sensor_override": 1000.3 * CLOCK_PS}))
+    mixed.append(("short_gate_60k", "tt", 60e3, {"dut": 2}))
+    mixed.append(("no_edge_in_short_gate", "tt", None,
+                  {"dut": 2, "sensor_override": 1800.3 * CLOCK_PS}))
+    mixed.append(("short_gate_200k", "tt", 200e3, {"dut": 2}))
+
     built = []
     begin_edge = 32
     for index, (name, corner, ohm, options) in enumerate(mixed):
@@ -274,7 +288,8 @@ def confirm_plan(built):
     required = {"no_oscillation": "timeout", "stop_in_sensor_gate": "timeout",
                 "stop_in_reference_gate": "timeout", "shorted_sensor": "short", "sensor_5k": "short",
                 "period_7.5_clocks": "short", "shorted_reference": "short",
-                "overflow_long_gate": "overflow"}
+                "overflow_long_gate": "overflow", "one_edge_in_short_gate": "timeout",
+                "no_edge_in_short_gate": "timeout"}
     for name, flag in required.items():
         if name not in names or not getattr(outcomes[name], flag):
             raise ValueError(f"case {name} does not raise its {flag} flag in the reference model")
@@ -282,6 +297,9 @@ def confirm_plan(built):
         faulty = case.outcome.overflow or case.outcome.timeout or case.outcome.short
         if case.name not in required and faulty:
             raise ValueError(f"clean case {case.name} faults in the reference model")
+    for name, wanted in (("one_edge_in_short_gate", 1), ("no_edge_in_short_gate", 0)):
+        if outcomes[name].gate_edges != wanted:
+            raise ValueError(f"case {name} closes its gate on {outcomes[name].gate_edges} edges, not {wanted}")
     if outcomes["stop_in_reference_gate"].counts[0] == 0 or outcomes["shorted_reference"].counts[0] == 0:
         raise ValueError("a reference fault case has no sensor counts to keep")
 

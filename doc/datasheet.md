@@ -29,7 +29,7 @@ A conversion takes just over 1 ms. The counter raises EN, selects the sensor, wa
 | done | output | 1 | the conversion has ended, with or without an error |
 | error | output | 1 | any of the three flags below |
 | error_overflow | output | 1 | a count would pass 16 bits |
-| error_timeout | output | 1 | no OSC edge within 64 us |
+| error_timeout | output | 1 | no OSC edge within 64 us, or a gate that closes with no whole OSC period inside it |
 | error_short | output | 1 | an OSC period shorter than 8 clocks (a shorted or very low sensor) |
 | sensor_periods, sensor_clocks | output | 16 each | whole sensor periods in the gate, and the clocks between their first and last edge |
 | reference_periods, reference_clocks | output | 16 each | the same for the reference |

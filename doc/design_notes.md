@@ -151,7 +151,7 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 
 ## Counter
 
-- **Gate with no edge.** With a gate shorter than the timeout, a gate that closed before its first OSC edge left the counter in its finish state with EN high, no flag and zero counts. The shipped parameters cannot reach it, because the 64 us timeout fires first. A gate that closes before its first edge now raises the timeout flag and drops EN. A gate shorter than the timeout that closes after exactly one edge still stores a period count of zero with no flag. The shipped parameters cannot reach that case either, and it is not mended.
+- **Gate with no whole period.** With a gate shorter than the timeout, a gate that closed before its first OSC edge left the counter in its finish state with EN high, no flag and zero counts, and one that closed after exactly one edge stored a period count of zero with no flag. The shipped parameters reach neither, because the 64 us timeout fires first, but an integrator may set GATE_CLOCKS and TIMEOUT_CLOCKS. A gate that closes with fewer than two OSC edges now raises the timeout flag and drops EN, as a stopped oscillator does. The counter testbench runs both cases on a third instance with a 1536-clock gate (periods of 1000.3 and 1800.3 clocks against the 2048-clock timeout), each followed by a clean conversion on the same instance. Before the change the one-edge case failed 10 checks and left the instance converting.
 - **d_cosim port widths.** The Icarus shim of d_cosim passes at most 32 bits a Verilog port. A 72-bit output port never updated and a 33-bit one crashed, so the co-simulation wrapper has three output ports filled from one list in the deck.
 - **Digital node names.** ngspice reads node names without case, so EN and en were one node. Every digital node of the co-simulation deck carries a `d_` prefix.
 - **No d_pulse.** ngspice 45 has no d_pulse model, so reset and start come from PWL sources through an ADC bridge.

@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop clean
+.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance clean
 
 all: test
 
@@ -58,7 +58,7 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance
 
 record-sum-load: venv layout
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
@@ -91,6 +91,18 @@ record-counter-loop: venv layout
 	iverilog -g2012 -o $(OUT)/counter_cosim.vvp records/counter_cosim.sv rtl/counter.sv
 	signoff sim $(RECORDS) counter_loop --corner tt --out $(OUT)/counter_loop
 	signoff sim $(RECORDS) counter_loop --corner tt --at rsens=1 --out $(OUT)/counter_loop_short
+
+# switch_ron on the switches with resistance, beside the capacitance-only extraction of sign-off
+GATE_RESISTANCE := $(OUT)/switch_gate_resistance
+
+record-switch-gate-resistance: venv layout
+	rm -rf $(GATE_RESISTANCE)
+	mkdir -p $(GATE_RESISTANCE)/rc
+	GDS=build/gds/switches.gds EXTRACT_DIR=$(GATE_RESISTANCE)/rc magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc records/switch_gate_resistance.tcl \
+		> $(GATE_RESISTANCE)/rc/magic.log 2>&1
+	signoff sim records/switch_gate_resistance.toml switch_ron --corner tt,ss_cold,ff_hot -j 2 --out $(GATE_RESISTANCE)/with_resistance
+	signoff sim signoff/switches.toml switch_ron --corner tt,ss_cold,ff_hot -j 2 --out $(GATE_RESISTANCE)/capacitance_only
 
 record-intercept-mismatch: venv layout
 	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch

@@ -19,3 +19,8 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
+
+# CLOCK TREE
+# The H-tree splits a region's sinks as unevenly as 60 to 40 by default, which left one leaf buffer
+# with 17 loads against the SDC's fanout limit of 16. Even splits keep every leaf near the mean.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clustering_unbalance_ratio 0.5

@@ -162,6 +162,7 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **Unannotated nets that are not nets.** report_parasitic_annotation lists the clock tree's dummy loads as unannotated, and they drive no net. The script checks each listed pin's net in the database and fails only on a net with loads.
 - **One extraction corner.** The platform's OpenRCX rules have a single nominal corner, so each timing session extracts the routed design again and scales R and C by 1.1 at the slow corner and 0.9 at the fast one.
 - **Empty DRC report.** A clean detailed route leaves its DRC report empty, so the script accepts an empty report only when the route log's last violation count is 0.
+- **Leaf buffer over its fanout limit.** After the counter gained its check for a gate with no whole period, the clock tree builder left one leaf buffer driving 17 loads against the SDC's limit of 16 (flow testbench, commit b586503), because the H-tree may split a region's sinks 60 to 40. A smaller sink cluster size and leaving out the dummy loads both left that leaf at 17. Even splits (a clustering unbalance ratio of 0.5) give every leaf 10 or 11 loads, and the flow reads 4.37 ns of setup slack (slow), 0.16 ns of hold slack (fast) and no violation.
 
 ## Planted faults and testbench slips
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from rules import (
-    BAR, DIFF, GATE_GAP, LI, LICON, LVTN, M1, M2, M3, MCON, NSDM, NWELL, POLY, PSDM, VIA1, VIA2,
+    BAR, DIFF, GATE_GAP, LI, LICON, LVTN, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, PSDM, VIA1, VIA2,
     Block, cuts, mos, poly_contacts, port, snap, tap, write
 )
 
@@ -9,10 +9,10 @@ from rules import (
 VSS_RAIL = (0.0, 0.8)
 NTOP = 13.2  # channel NMOS diffusion tops
 PBOT = 21.2  # channel PMOS diffusion bottoms
-VDD_RAIL = (37.5, 38.3)
-DTOP = 46.3  # select PMOS diffusion tops
-DBOT = 55.5  # select NMOS diffusion bottoms
-TOP_RAIL = (59.3, 60.1)
+VDD_RAIL = (38.3, 39.1)  # clear of the rail PMOS's top gate bar
+DTOP = 47.1  # select PMOS diffusion tops
+DBOT = 56.3  # select NMOS diffusion bottoms
+TOP_RAIL = (60.1, 60.9)
 EDGE = 35.5
 
 
@@ -93,11 +93,16 @@ def track_strap(block, stripes, y, with_via2=False):
 
 
 def rail_mos(block, x, y, device, w, l, nf, gate):
-    """A MOS like mos() whose stripes hold two contact columns.
+    """A MOS like mos() whose stripes hold two contact columns and whose fingers are contacted
+    at both ends, sources on the even stripes.
 
     Each licon on diffusion adds 185 Ohm (n) or 585 Ohm (p) in the kit's extraction rules,
     so a rail switch with one column per stripe carries about 5 Ohm (NMOS) and 3 Ohm (PMOS)
     of contacts that the capacitance-only netlist does not show. Two columns halve that.
+
+    A PMOS finger of 16 um is about 3.5 kOhm of poly, so the far end has a bar of its own. The source
+    stripes cross it on met1 to their rail, so its li is picked up by met1 islands between them
+    and strapped on met2. Returns that strap as (x0, x1, y).
     """
     stripe = 0.63
     finger = snap(w / nf)
@@ -118,18 +123,32 @@ def rail_mos(block, x, y, device, w, l, nf, gate):
         block.box(M1, left + 0.03, y, left + 0.62, top)
         stripes.append(left + stripe / 2)
 
-    if gate == "bottom":
-        bar0, bar1 = y - GATE_GAP - BAR, y - GATE_GAP
-    else:
-        bar0, bar1 = top + GATE_GAP, top + GATE_GAP + BAR
+    below = (y - GATE_GAP - BAR, y - GATE_GAP)
+    above = (top + GATE_GAP, top + GATE_GAP + BAR)
+    (bar0, bar1), (far0, far1) = (below, above) if gate == "bottom" else (above, below)
     first, last = x + stripe, x + nf * pitch
     poly_contacts(block, first, bar0, last, bar1)
-    low = y - GATE_GAP if gate == "bottom" else y - 0.13
-    high = top + GATE_GAP if gate == "top" else top + 0.13
     for i in range(nf):
-        block.box(POLY, x + stripe + i * pitch, low, x + stripe + i * pitch + l, high)
+        block.box(POLY, x + stripe + i * pitch, y - GATE_GAP, x + stripe + i * pitch + l, top + GATE_GAP)
     bar = (first + 0.02, bar0 + 0.05, last - 0.02, bar1 - 0.05)
-    return {"stripes": stripes, "diff": (x, y, x + length, top), "bars": [bar]}
+
+    # far bar
+    block.box(POLY, x, far0, x + length, far1)
+    cuts(block, LICON, x + 0.1, far0 + 0.08, x + length - 0.1, far1 - 0.08, 0.17, 0.17)
+    block.box(NPC, x, far0 - 0.02, x + length, far1 + 0.02)
+    block.box(LI, x + 0.02, far0 + 0.08, x + length - 0.02, far1 - 0.08)
+    strap_y = (far0 + far1) / 2
+    centres = []
+    for i in range(1, nf + 1, 2):
+        island0 = stripes[i - 1] + 0.255
+        island1 = stripes[i + 1] - 0.255 if i < nf else x + length - 0.02
+        cuts(block, MCON, island0 + 0.08, far0 + 0.08, island1 - 0.08, far1 - 0.08, 0.17, 0.19)
+        block.box(M1, island0, far0 + 0.05, island1, far1 - 0.05)
+        centres.append(snap((island0 + island1) / 2))
+        via1(block, centres[-1], strap_y)
+    hline(block, strap_y, centres[0], centres[-1])
+    return {"stripes": stripes, "diff": (x, y, x + length, top), "bars": [bar],
+            "strap": (centres[0], centres[-1], strap_y)}
 
 
 # CHANNEL
@@ -174,7 +193,10 @@ def channel(part):
     via2(part, gp_x, 22.2)
     track_strap(part, hc4["stripes"][1::2] + hc3["stripes"][0::2], 10.0)
     stack(part, gp_x, 8.0)
-    vline(part, M3, gp_x, 8.0, 22.2, 0.5)
+    x0, x1, y = high["strap"]
+    vline(part, M3, gp_x, 8.0, y, 0.5)
+    hline(part, y, x0, gp_x)
+    via2(part, gp_x, y)
     via2(part, gp_x, track_y(GP))
     hline(part, track_y(GP), 8.0, gp_x)
     gate(part, high["bars"][0], 8.0, track_y(GP))
@@ -199,6 +221,11 @@ def channel(part):
     via2(part, gn_x, track_y(GN))
     hline(part, track_y(GN), 4.0, gn_x)
     gate(part, low["bars"][0], 4.0, track_y(GN))
+    x0, x1, y = low["strap"]
+    hline(part, y, x0, 8.6)
+    via2(part, 8.6, y)
+    vline(part, M3, 8.6, y, track_y(GN), 0.5)
+    via2(part, 8.6, track_y(GN))
     pin["selb"] = [(26.9, lc1["bars"][0]), (centre(lc4["bars"][0]), lc4["bars"][0])]
 
     # predrivers on POLB, next to the rail devices so that POLB stays short
@@ -349,9 +376,9 @@ def switches():
     block.box(M1, -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])
     tap(block, -EDGE + 0.2, 0.2, EDGE - 0.2, 0.61, "p")
     block.box(M1, -EDGE, TOP_RAIL[0], EDGE, TOP_RAIL[1])
-    tap(block, -EDGE + 0.2, 59.49, EDGE - 0.2, 59.9, "p")
+    tap(block, -EDGE + 0.2, 60.29, EDGE - 0.2, 60.7, "p")
     block.box(M1, -EDGE, VDD_RAIL[0], EDGE, VDD_RAIL[1])
-    tap(block, -EDGE + 0.2, 37.7, EDGE - 0.2, 38.11, "n")
+    tap(block, -EDGE + 0.2, 38.5, EDGE - 0.2, 38.91, "n")
     block.box(NWELL, -EDGE, PBOT - 1.5, EDGE, DTOP + 0.2)
 
     # A second well tap under the channel PMOS keeps every p-diffusion within 15 um of one. It
@@ -363,9 +390,9 @@ def switches():
 
     # ground rails joined at both edges
     for x in (-34.9, 34.9):
-        for y in (0.4, 59.7):
+        for y in (0.4, 60.5):
             stack(block, x, y)
-        vline(block, M3, x, 0.4, 59.7, 0.5)
+        vline(block, M3, x, 0.4, 60.5, 0.5)
 
     block.cell.flatten(True)
     port(block, M1, "VSS", -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])

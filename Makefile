@@ -94,7 +94,7 @@ record-counter-loop: venv layout
 	signoff sim $(RECORDS) counter_loop --corner tt --out $(OUT)/counter_loop
 	signoff sim $(RECORDS) counter_loop --corner tt --at rsens=1 --out $(OUT)/counter_loop_short
 
-# switch_ron on the switches with resistance, beside the capacitance-only extraction of sign-off
+# switch_ron with resistance on the rail gates, beside the capacitance-only extraction of sign-off
 GATE_RESISTANCE := $(OUT)/switch_gate_resistance
 
 record-switch-gate-resistance: venv layout

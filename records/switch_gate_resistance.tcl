@@ -10,7 +10,10 @@ extract do resistance
 extract all
 ext2sim labels on
 ext2sim
+# Only the rail gates get resistance. The whole block with resistance, some 9,000 resistors,
+# does not finish switch_ron in 30 minutes.
 extresist tolerance 10
+foreach net {GPS GNS GPR GNR} { extresist include $net }
 extresist all
 
 # NETLIST

@@ -64,7 +64,7 @@ Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), 
 | opamp | 75.5 x 51.2 um | phase margin, at least 55 deg | 65.1 | 71.4 | 57.5 |
 | comparator | 91.6 x 72.0 um | flips at a 100 mV SUM kick, at most 0 | 0 | 0 | 0 |
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
-| switches | 71.0 x 60.1 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
+| switches | 71.0 x 60.9 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
 Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
 

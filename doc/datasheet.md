@@ -158,7 +158,7 @@ VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (records, loop
 ![Layout of the switches](img/layout_switches.png)
 ![Layout of the integrating capacitor](img/layout_intcap.png)
 
-The four drawn blocks of the analog core, from build/gds by doc/layout_images.py: op-amp 75.5 x 51.2 um, comparator 91.6 x 72.0 um, switches 71.0 x 60.1 um, intcap 109.9 x 51.5 um. The bias and the ladder are not drawn.
+The four drawn blocks of the analog core, from build/gds by doc/layout_images.py: op-amp 75.5 x 51.2 um, comparator 91.6 x 72.0 um, switches 71.0 x 60.9 um, intcap 109.9 x 51.5 um. The bias and the ladder are not drawn.
 
 ![Layout of the counter](img/layout_counter.png)
 

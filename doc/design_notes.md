@@ -71,7 +71,7 @@ The ringing is therefore the integrator loop itself. Its phase margin is 77 to 8
 - **Diffusion too far from a tap.** Magic's latch-up rule wants every p-diffusion within 15 um of a well tap, and the 16 um rail PMOS had a tap only above it. A second well-tap strip under the channel PMOS, on li below the gate stubs, is tied to VDD at both ends.
 - **POL delay on the first extracted cut.** The switch_ron testbench read 0.566 ns at tt on the first extraction against 0.465 ns on the schematic without wire loads. Removing each net's extracted capacitors in turn showed that POLB, with 43 fF of wiring, cost 63 ps, the rail-switch gates 13 ps and the predriver nets 18 ps. The POL inverter was moved so that its output drops straight onto the channel track, and that track now ends at the predrivers. POLB came to 25 fF and the delay to 0.536 ns.
 - **Contact resistance outside the sign-off extraction.** Sign-off extracts capacitance only. A resistance extraction run outside it, read with a DC deck, gave 22.7 Ohm to VDD and 26.2 Ohm to VSS at tt with one contact column on the rail switches, because the kit's contacts are about 185 Ohm each on n-diffusion and 585 Ohm on p. Two contact columns brought it to 21.6 and 24.4 Ohm at tt, with 24.2 Ohm to VDD at ss_cold and 24.7 Ohm to VSS at ff_hot the worst found. Magic lumps each device terminal to one point, so these are pessimistic, but the low side had less than 1 Ohm of margin on that extraction. With the rail NMOS at 56 um the same extraction gives 22.2 Ohm to VSS at ff_hot.
-- **Gate resistance outside the sign-off extraction.** The same resistance extraction adds about 0.19 ns at tt to the POL delay (0.601 and 0.544 ns against 0.406 and 0.413 ns), most likely from the rail gates' poly fingers, each contacted at one end only (about 3.5 kOhm a PMOS finger, some 40 ps on the 0.5 pF gate). Contacting them at both ends needs the VDD rail and the decode strip moved up by about 0.8 um. That is not done, and the loop rows, on the capacitance-only extraction, do not see it.
+- **Gate resistance outside the sign-off extraction.** The same resistance extraction added about 0.19 ns at tt to the POL delay (0.601 and 0.544 ns on the rising and falling edges against 0.406 and 0.413 ns), and each rail gate's poly fingers were contacted at one end only, about 3.5 kOhm a 16 um PMOS finger. That extraction gives every net of the block resistance, some 9,000 resistors, and switch_ron on it did not finish at tt inside the 30 minutes that signoff allows, so the record now gives resistance to the four rail gates alone. On the one-end drawing that adds 68 and 41 ps at tt. The fingers now also run into a contact bar at their far end, whose li is picked up by met1 islands between the source stripes and strapped on met2 to the gate driver's met3 drop. The VDD rail and the decode strip moved up by 0.8 um to clear the PMOS's far bar, and the block grew from 71.0 x 60.1 to 71.0 x 60.9 um. The rail gates' resistance now adds 41 and 24 ps at tt, and 45 and 25 ps at ss_cold where it added 75 and 41 ps (Recorded runs, Gate resistance of the switches). What is left was not split further between the fingers and the rest of those nets (the drivers' drain contacts, the bars' contacts and the wiring), and the rest of the 0.19 ns lies in nets that the record gives no resistance. The loop rows, on the capacitance-only extraction, see none of it.
 - **Implant and LVTN spacing on the third cut.** A single-finger 3.75 um POL NMOS would have put its implant 0.24 um from the decode strip's substrate tap, so it is drawn in two fingers. Separate LVTN boxes on neighbouring lvt drivers would have been 0.33 um apart against 0.38 um, so one sheet covers the group. Moving the predrivers inward put the POLB drop on the low-side predriver's output stack, and the POL inverter moved out to clear it.
 
 ## Op-amp and intcap layout
@@ -162,7 +162,7 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **Unannotated nets that are not nets.** report_parasitic_annotation lists the clock tree's dummy loads as unannotated, and they drive no net. The script checks each listed pin's net in the database and fails only on a net with loads.
 - **One extraction corner.** The platform's OpenRCX rules have a single nominal corner, so each timing session extracts the routed design again and scales R and C by 1.1 at the slow corner and 0.9 at the fast one.
 - **Empty DRC report.** A clean detailed route leaves its DRC report empty, so the script accepts an empty report only when the route log's last violation count is 0.
-- **Leaf buffer over its fanout limit.** After the counter gained its check for a gate with no whole period, the clock tree builder left one leaf buffer driving 17 loads against the SDC's limit of 16 (flow testbench, commit b586503), because the H-tree may split a region's sinks 60 to 40. A smaller sink cluster size and leaving out the dummy loads both left that leaf at 17. Even splits (a clustering unbalance ratio of 0.5) give every leaf 10 or 11 loads, and the flow reads 4.37 ns of setup slack (slow), 0.16 ns of hold slack (fast) and no violation.
+- **Leaf buffer over its fanout limit.** After the counter gained its check for a gate with no whole period, the clock tree builder left one leaf buffer driving 17 loads against the SDC's limit of 16 (flow testbench, commit b586503), because the H-tree may split a region's sinks 60 to 40. A smaller sink cluster size and leaving out the dummy loads both left that leaf at 17. Even splits (a clustering unbalance ratio of 0.5) give every leaf 10 or 11 loads, and the flow reads 4.37 ns of setup slack (slow), 0.16 ns of hold slack (fast) and no violation. The flow testbench at commit 5521ba4 (`signoff sim signoff/ohmmeter.toml flow`) reads the same 4.37 and 0.16 ns with no violation, and the same flow with the clock tree's default settings reports clkbuf_4_10_0_clk driving 17 loads at both corners, two electrical violations.
 
 ## Planted faults and testbench slips
 

@@ -66,3 +66,21 @@ The 60 kOhm reading lies within the quantization of a 2048-clock gate (about 0.0
 ## Loop waveform (`make record-waveform`)
 
 VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run at commit 16b0d35. The period there is 396.8 ns.
+
+## Gate resistance of the switches (`make record-switch-gate-resistance`)
+
+Sign-off extracts capacitance only, so this record gives the switches' four rail-gate nets (GPS, GNS, GPR, GNR) their resistance from Magic's extresist and runs switch_ron on that netlist, outside sign-off. Every other net keeps the capacitance-only extraction. The whole block with resistance, some 9,000 resistors, did not finish switch_ron at tt within the 30 minutes that signoff allows. The target extracts build/gds/switches.gds with `records/switch_gate_resistance.tcl` and then runs `signoff sim records/switch_gate_resistance.toml switch_ron --corner tt,ss_cold,ff_hot` beside the same bench on the capacitance-only extraction.
+
+We ran both steps on two drawings, with the extraction script of commit 8060bc7 and one ngspice run a corner:
+- one end: the rail-gate fingers contacted at the driver's end only, as drawn at commit 5521ba4
+- both ends: the fingers also contacted at their far end and strapped to the driver, commit 2c99460
+
+The table gives the POL delay to the current reversal on the sensor channel for the rising and falling POL edge. The reference channel reads within 1 ps of it.
+
+| corner | one end, capacitance only | one end, rail gates with resistance | both ends, capacitance only | both ends, rail gates with resistance |
+|---|---|---|---|---|
+| tt | 0.406 / 0.413 ns | 0.474 / 0.454 ns | 0.408 / 0.415 ns | 0.449 / 0.439 ns |
+| ss_cold | 0.524 / 0.531 ns | 0.599 / 0.572 ns | 0.527 / 0.533 ns | 0.571 / 0.559 ns |
+| ff_hot | 0.345 / 0.336 ns | 0.406 / 0.377 ns | 0.347 / 0.337 ns | 0.383 / 0.361 ns |
+
+The rail gates' resistance added 68 / 41 ps at tt on the one-end drawing and adds 41 / 24 ps with both ends contacted. The strap itself costs about 2 ps of capacitance. What is left comes from what the fingers still carry and from the rest of those nets (the drivers' drain contacts, the bars' contacts and the wiring), which we did not split further. The earlier extraction of the whole block with resistance added about 0.19 ns at tt (Design notes, Switches layout), so most of that lies elsewhere, in nets that this record leaves at capacitance only. The rail devices' overlap with gate resistance was 82 / 97 / 94 ps at tt / ss_cold / ff_hot on the one-end drawing and is 102 / 103 / 114 ps with both ends, against 103 / 107 / 109 ps on the capacitance-only extraction. On-resistance does not change, 18.0 / 20.6 / 16.2 Ohm to VDD.

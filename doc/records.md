@@ -75,7 +75,7 @@ We ran both steps on two drawings, with the extraction script of commit 8060bc7 
 - one end: the rail-gate fingers contacted at the driver's end only, as drawn at commit 5521ba4
 - both ends: the fingers also contacted at their far end and strapped to the driver, commit 2c99460
 
-The table gives the POL delay to the current reversal on the sensor channel for the rising and falling POL edge. The reference channel reads within 1 ps of it.
+The table gives the POL delay to the current reversal on the sensor channel for the rising and falling POL edge. The reference channel reads within 1 ps of it. `make record-switch-gate-resistance` at commit f8c5e25 gave the two both-ends columns again to the last digit.
 
 | corner | one end, capacitance only | one end, rail gates with resistance | both ends, capacitance only | both ends, rail gates with resistance |
 |---|---|---|---|---|

@@ -50,7 +50,7 @@ cosc osc 0 2p
 
 .control
 set num_threads=1
-save vo sum drvs pol vmeter#branch
+save vdd vo sum drvs pol vmeter#branch xdut.high_out xdut.low_out xdut.high_lead xdut.low_lead
 tran 0.05n 52u 0 0.5n
 let failures = 0
 
@@ -97,6 +97,68 @@ echo "delay_high_20k_ns = $&delay_high_20k_ns"
 echo "delay_high_200k_ns = $&delay_high_200k_ns"
 echo "delay_low_20k_ns = $&delay_low_20k_ns"
 echo "delay_low_200k_ns = $&delay_low_200k_ns"
+
+* PREAMP GAIN AND LAG
+* Gain from VO to each preamp output over the 20 mV just before the static trip on
+* the slow ramps, clear of the step that POL couples back at the trip. The lag runs
+* from the VO crossing to the output reaching its value 3 mV before the trip on the
+* 20 kOhm ramp, lead included. The lead is VO less its delayed copy at the crossing,
+* over the ramp's slope, so the preamp's own lag is the sum of the two.
+let vo_high_far = trip_high - 0.025
+let vo_high_near = trip_high - 0.005
+let vo_high_ref = trip_high - 0.003
+let vo_low_far = trip_low + 0.025
+let vo_low_near = trip_low + 0.005
+let vo_low_ref = trip_low + 0.003
+let out_high_far = 1e9
+let out_high_near = 1e9
+let out_high_ref = 1e9
+let out_low_far = 1e9
+let out_low_near = 1e9
+let out_low_ref = 1e9
+let out_high_20k = 1e9
+let out_low_20k = 1e9
+let lead_high_v = 1e9
+let lead_low_v = 1e9
+meas tran out_high_far find v(xdut.high_out) when v(vo)=$&vo_high_far rise=1 from=0.5u to=22u
+meas tran out_high_near find v(xdut.high_out) when v(vo)=$&vo_high_near rise=1 from=0.5u to=22u
+meas tran out_high_ref find v(xdut.high_out) when v(vo)=$&vo_high_ref rise=1 from=0.5u to=22u
+meas tran out_low_far find v(xdut.low_out) when v(vo)=$&vo_low_far fall=1 from=22u to=43u
+meas tran out_low_near find v(xdut.low_out) when v(vo)=$&vo_low_near fall=1 from=22u to=43u
+meas tran out_low_ref find v(xdut.low_out) when v(vo)=$&vo_low_ref fall=1 from=22u to=43u
+meas tran out_high_20k when v(xdut.high_out)=$&out_high_ref rise=1 from=43u to=44u
+meas tran out_low_20k when v(xdut.low_out)=$&out_low_ref rise=1 from=43u to=44u
+let vo_high_20k = 1e9
+let vo_low_20k = 1e9
+meas tran lead_high_v find v(xdut.high_lead) at=$&cross_high_20k
+meas tran vo_high_20k find v(vo) at=$&cross_high_20k
+meas tran lead_low_v find v(xdut.low_lead) at=$&cross_low_20k
+meas tran vo_low_20k find v(vo) at=$&cross_low_20k
+foreach name out_high_far out_high_near out_high_ref out_low_far out_low_near out_low_ref out_high_20k out_low_20k lead_high_v lead_low_v vo_high_20k vo_low_20k
+  if $name > 1e8
+    let failures = failures + 1
+  end
+end
+let slope_20k = 0.8 * v(vdd)[0] / 0.32e-6
+let preamp_gain_high = (out_high_near - out_high_far) / 0.02
+let preamp_gain_low = (out_low_far - out_low_near) / 0.02
+let preamp_gain_low = abs(preamp_gain_low)
+let preamp_lag_high_ns = (out_high_20k - cross_high_20k) * 1e9
+let preamp_lag_low_ns = (out_low_20k - cross_low_20k) * 1e9
+let lead_high_ns = (vo_high_20k - lead_high_v) / slope_20k * 1e9
+let lead_low_ns = (lead_low_v - vo_low_20k) / slope_20k * 1e9
+if failures > 0
+  let preamp_gain_high = 1e9
+  let preamp_gain_low = 1e9
+  let preamp_lag_high_ns = 1e9
+  let preamp_lag_low_ns = 1e9
+end
+echo "preamp_gain_high = $&preamp_gain_high"
+echo "preamp_gain_low = $&preamp_gain_low"
+echo "preamp_lag_high_ns = $&preamp_lag_high_ns"
+echo "preamp_lag_low_ns = $&preamp_lag_low_ns"
+echo "lead_high_ns = $&lead_high_ns"
+echo "lead_low_ns = $&lead_low_ns"
 
 * FIXED PART
 * The delay is taken as a fixed part plus a part in proportion to R, so two

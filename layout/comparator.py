@@ -1,6 +1,6 @@
 from rules import (
-    DIFF, LI, LICON, LVTN, M1, M2, M3, NPC, NSDM, NWELL, POLY, PSDM, SD, VIA1, VIA2, Block,
-    diff_contacts, drop, mos, port, snap, tap, write
+    DIFF, LI, LICON, LVTN, M1, M2, M3, MCON, NPC, NSDM, NWELL, POLY, POLYRES, PSDM, RPM, SD, VIA1, VIA2,
+    Block, cuts, diff_contacts, drop, mos, port, snap, tap, via, write
 )
 
 
@@ -12,29 +12,50 @@ TRACK_WIDTH = 0.3
 TRACK_START = 0.9  # first track from a row's edge
 TRACK_END = 0.9  # last track to the next row's edge, clear of its gate bars
 
-# pair units from the left, the same order in the tail row under them
-PAIR_ORDER = "EFDCDCBACD" + "DCABCDCDFE"
-HIGH_UNITS = {"A": "XNH1", "B": "XNH2", "C": "XNH3", "D": "XNH4", "E": "XNC1", "F": "XNC2"}
-HIGH_TAILS = {"A": "XNH5", "B": "XNH5", "C": "XNH6", "D": "XNH6", "E": "XNC3", "F": "XNC3"}
-LOW_UNITS = {"A": "XPL1", "B": "XPL2", "C": "XPL3", "D": "XPL4", "E": "XPC1", "F": "XPC2"}
+# Pair units from the left, each over its own tail. A and B are the VO pair, C and D the SUM
+# pair, G and H the lead pair and E and F the clamp pair, each letter one side of its pair.
+# No unit gated by VO stands beside one gated by a ladder tap.
+PAIR_ORDER = "FCBDCDHAGE" + "EGAHDCDBCF"
+HIGH_UNITS = {"A": "XNH1", "B": "XNH2", "C": "XNH3", "D": "XNH4", "E": "XNC1", "F": "XNC2", "G": "XNH15",
+              "H": "XNH16"}
+HIGH_TAILS = {"A": ("XNH5", 0), "B": ("XNH5", 2), "C": ("XNH6", 0), "D": ("XNH6", 4), "E": ("XNC3", 0),
+              "F": ("XNC3", 2), "G": ("XNH17", 0), "H": ("XNH17", 2)}
+# Each PMOS side sits in its own well on its own source, so the VL preamp groups its units by side.
+LOW_ORDER = "FCCBDDHAGE" + "EGAHDDBCCF"
+LOW_UNITS = {"A": "XPL1", "B": "XPL2", "C": "XPL3", "D": "XPL4", "E": "XPC1", "F": "XPC2", "G": "XPL15",
+             "H": "XPL16"}
+LOW_TAILS = {"A": ("XPL5", 0), "B": ("XPL5", 2), "C": ("XPL6", 0), "D": ("XPL6", 4), "E": ("XPC3", 0),
+             "F": ("XPC3", 2), "G": ("XPL17", 0), "H": ("XPL17", 2)}
+LOW_WELLS = {"A": "a", "B": "b", "C": "c", "D": "d", "E": "e", "F": "f", "G": "g", "H": "h"}
 
 
 def units(pattern, names):
-    """Instance names in the order of the pattern, suffixes a, b, c... taken in turn."""
+    """Instance names in the order of the pattern, suffixes a, b, c... taken in turn from each offset."""
     taken = {}
     order = []
     for letter in pattern:
         count = taken.get(letter, 0)
         taken[letter] = count + 1
-        order.append(names[letter] + "abcdefghijkl"[count])
+        name, offset = names[letter] if isinstance(names[letter], tuple) else (names[letter], 0)
+        order.append(name + "abcdefghijkl"[offset + count])
     return order
+
+
+def islands(pattern, names):
+    """Units with a well tap opening each run of one well and a break closing it."""
+    row = []
+    for position, name in enumerate(units(pattern, names)):
+        if position == 0 or LOW_WELLS[pattern[position]] != LOW_WELLS[pattern[position - 1]]:
+            row += (["|"] if row else []) + ["tap"]
+        row.append(name)
+    return row
 
 
 high_pairs = units(PAIR_ORDER, HIGH_UNITS)
 high_tails = units(PAIR_ORDER, HIGH_TAILS)
-low_pairs = units(PAIR_ORDER, LOW_UNITS)
-low_tails = (["XPC3a", "XPC3b"] + ["XPL6" + s for s in "abcdef"] + ["XPL5a", "XPL5b", "tap", "XPL5c", "XPL5d"]
-             + ["XPL6" + s for s in "ghijkl"] + ["XPC3c", "XPC3d"])
+low_pairs = islands(LOW_ORDER, LOW_UNITS)
+low_tails = units(LOW_ORDER, LOW_TAILS)
+low_tails = low_tails[:10] + ["tap"] + low_tails[10:]
 
 # The restoring chains are drawn like standard cells. Each stage's NMOS and PMOS share one
 # poly strip across a narrow gap and the nodes between stages stay on local interconnect,
@@ -48,9 +69,15 @@ OUTLET = 1.05  # output via stack above the NMOS diffusion
 
 # Logic columns by x, NMOS under PMOS. The high preamp's loads, mirrors and output sit at the
 # left end with its restoring chain, the low preamp's mirror them at the right end, and the
-# selector and decision stage lie between the two chains. The loads, mirrors, output loads and
-# first restoring stages have 0.6 um to spare beside them for a resize.
+# selector and decision stage lie between the two chains. The long output loads and both lead
+# networks stand beyond the ends, clear of the rail columns, with room for a resize.
 LOGIC = [
+    (-35.8, "tap"),
+    (-34.5, ("XNH19", "XPL19")),
+    (-30.6, ("XNH18", "XPH18")),
+    (-25.2, ("XNL18", "XPL18")),
+    (-16.8, "tap"),
+    (-15.4, ("XNH9", "XPH5")),
     (0.0, "tap"),
     (1.3, ("XN0", "XP0")),
     (2.83, (None, "XPH6")),
@@ -59,7 +86,6 @@ LOGIC = [
     (9.02, "tap"),
     (10.32, ("XNH7", "XPH4")),
     (12.65, ("XNH8", "XPH3")),
-    (14.98, ("XNH9", "XPH5")),
     (17.96, ("XNH10", None)),
     (19.49, ("XNH11", "XPH7")),
     (21.82, ("XNH12", "XPH8")),
@@ -89,13 +115,14 @@ LOGIC = [
     (65.43, ("XNL8", "XPL12")),
     (66.96, ("XNL7", "XPL11")),
     (69.29, ("XNL6", "XPL10")),
-    (70.82, ("XNL5", "XPL9")),
     (73.8, ("XNL3", "XPL8")),
     (76.13, ("XNL4", "XPL7")),
     (78.46, "tap"),
     (79.76, ("XNL2", None)),
     (82.09, ("XNL1", None)),
     (84.42, "tap"),
+    (89.0, ("XNL5", "XPL9")),
+    (98.4, "tap"),
 ]
 
 # drawn with the drain on the left
@@ -119,15 +146,13 @@ ROWS = [
      + ["tap"]),
     ("nfet", "VSS", "top", LOGIC_NETS, [c if c == "tap" else c[0] for x, c in LOGIC]),
     ("pfet", "VDD", "bottom", LOGIC_NETS, [c if c == "tap" else c[1] for x, c in LOGIC]),
-    ("pfet", None, "bottom", {"low_a", "low_b", "VSS"}, ["tap"] + low_pairs[:2] + ["|", "tap"] + low_pairs[2:6]
-     + ["|", "tap"] + low_pairs[6:8] + ["|", "tap"] + low_pairs[8:12] + ["tap", "|", "tap"] + low_pairs[12:14]
-     + ["|", "tap"] + low_pairs[14:18] + ["|"] + low_pairs[18:] + ["tap"]),
+    ("pfet", None, "bottom", {"low_a", "low_b", "VSS"}, low_pairs),
     ("pfet", "VDD", "top", set(), ["tap"] + low_tails + ["tap"]),
     ("pfet", "VDD", "bottom", {"bias_p"}, ["tap"] + ["XPB0" + s for s in "abcd"] + ["XPB1", "tap"]),
 ]
 # The high rows keep their drains clear of the high_a and high_b columns, and the low rows end
 # with the logic rows.
-ROW_SHIFT = [0.9, 0.9, 0.9, 0.0, 0.0, 30.7, 33.4, 71.2]
+ROW_SHIFT = [0.9, 0.9, 0.9, -35.8, -35.8, 7.8, 30.0, 71.2]
 
 
 # SCHEMATIC SIZES
@@ -135,7 +160,7 @@ def comparator_parts(path="cells/comparator.spice"):
     found = {}
     for line in open(path):
         words = line.split()
-        if not words or not words[0].startswith("X"):
+        if not words or not words[0].startswith("X") or words[0].startswith("XR"):
             continue
         name, drain, gate, source, body, model = words[:6]
         values = dict(word.split("=") for word in words[6:])
@@ -145,6 +170,16 @@ def comparator_parts(path="cells/comparator.spice"):
             "d": drain, "g": gate, "s": source, "b": body, "model": model.replace("sky130_fd_pr__", ""),
             "w": float(values["w"]), "l": float(values["l"]), "nf": int(values.get("nf", 1)),
         }
+    return found
+
+
+def resistors(path="cells/comparator.spice"):
+    found = []
+    for line in open(path):
+        words = line.split()
+        if words and words[0].startswith("XR"):
+            values = dict(word.split("=") for word in words[5:])
+            found.append((words[0], words[1], words[2], float(values["w"]), float(values["l"])))
     return found
 
 
@@ -299,6 +334,57 @@ def chains(block, parts, bases):
     return terminals
 
 
+# DEGENERATION RESISTORS
+# Each preamp's res_high_po units lie side by side in a bank beyond its bias row, and a met3
+# column for each source net joins the units' heads to that net's track in the tails channel.
+BANKS = {
+    "XRH": {"x": 40.7, "y": -3.0, "step": -2.2, "left": [36.3, 37.0, 37.7], "right": [83.4, 84.1, 84.8]},
+    "XRL": {"x": 21.1, "y": None, "step": 2.2, "left": [17.3, 18.0, 18.7], "right": [63.8, 64.5, 65.2]},
+}
+
+
+def resistor_across(block, x, y, w, l):
+    """A horizontal res_high_po, body l by w from (x, y), returning the met1 of both heads."""
+    head = 2.16
+    x0, x1 = x - head, x + l + head
+    block.box(POLY, x0, y, x1, y + w)
+    block.box(POLYRES, x, y, x + l, y + w)
+    half = max(w / 2 + 0.2, 0.635)
+    block.box(RPM, x0 - 0.2, y + w / 2 - half, x1 + 0.2, y + w / 2 + half)
+    block.box(PSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    block.box(NPC, x0 - 0.095, y - 0.095, x1 + 0.095, y + w + 0.095)
+    heads = []
+    for c0, c1 in ((x - 2.0, x), (x + l, x + l + 2.0)):
+        count = max(1, int((w - 0.16 - 0.19) / 0.71 + 1e-6) + 1)
+        start = snap(y + (w - count * 0.71 + 0.52) / 2)
+        for i in range(count):
+            block.box(LICON, c0, start + i * 0.71, c1, start + i * 0.71 + 0.19)
+        block.box(LI, c0 - 0.08, y, c1 + 0.08, y + w)
+        block.box(M1, c0 - 0.08, y, c1 + 0.08, y + w)
+        cuts(block, MCON, c0 - 0.02, y + 0.03, c1 + 0.02, y + w - 0.03, 0.17, 0.19)
+        heads.append((c0 - 0.08, y, c1 + 0.08, y + w))
+    return heads
+
+
+def banks(block, top):
+    """Draws both banks and returns each head's landing as (net, column x, y)."""
+    landings = []
+    for prefix, bank in BANKS.items():
+        units_here = [r for r in resistors() if r[0].startswith(prefix)]
+        left = sorted({r[1] for r in units_here})
+        right = sorted({r[2] for r in units_here})
+        y = bank["y"] if bank["y"] is not None else snap(top + 2.5)
+        for name, a, b, w, l in units_here:
+            heads = resistor_across(block, bank["x"], y, w, l)
+            for (hx0, hy0, hx1, hy1), net, columns in ((heads[0], a, bank["left"]), (heads[1], b, bank["right"])):
+                cx = columns[(left if columns is bank["left"] else right).index(net)]
+                block.box(M1, min(hx0, cx - 0.2), hy0, max(hx1, cx + 0.2), hy1)
+                via(block, cx - 0.2, hy0, cx + 0.2, hy1, M1, M3)
+                landings.append((net, cx, (hy0 + hy1) / 2))
+            y = snap(y + bank["step"])
+    return landings
+
+
 # WIRING
 # Tracks of each channel from the bottom, channel n lying under row n. A net reached from both
 # rows of a channel has one track there, except where a name ends in "+". That track takes the
@@ -308,22 +394,29 @@ def chains(block, parts, bases):
 TRACKS = [
     [["VSS"]],
     [["bias_p"], ["en_b"], ["IB"]],
-    [["VSS"], ["high_tail_o"], ["high_tail_s"], ["high_tail_c"]],
-    [["high_b"], ["high_a"], ["VDD"], ["VH"], ["VO"], ["VCM"], ["SUM"], ["VDD+"], ["VSS"],
-     ["first_n", "sum_n", "hold_n", "low_sb"]],
+    [["VSS"], ["high_so_a"], ["high_so_b"], ["high_ss_a"], ["high_ss_b"], ["high_sl_a"], ["high_sl_b"],
+     ["high_tail_c"]],
+    [["high_b"], ["high_a"], ["VDD"], ["VH"], ["VSS.1"], ["VO"], ["VSS.2"], ["VCM"], ["VSS.3"], ["SUM"], ["VSS.4"],
+     ["high_lead"], ["VDD+"], ["VSS"], ["first_n", "sum_n", "hold_n", "low_sb"]],
     [["en_b", "POL", "osc_1", "OSC", "low_out"],
      ["high_out", "high_d", "first", "osc_2", "low_d"],
      ["EN"],
      ["high_n", "prot_out", "low_b"],
      ["high_b", "prot_in", "low_a"],
      ["high_a", "select", "low_p"],
-     ["high_d+", "low_d+"]],
-    [["VDD"], ["high_sb", "first_p", "sum_p", "hold_p"], ["VSS"], ["VO"], ["VCM"], ["SUM"], ["VL"], ["low_a"],
-     ["low_b"], ["VSS+"]],
-    [["low_tail_o"], ["low_tail_s"], ["low_tail_c"], ["low_tail_o+"], ["low_tail_s+"], ["low_tail_c+"], ["VDD"]],
+     ["high_d+", "low_d+"],
+     ["VO"],
+     ["high_lead"],
+     ["low_lead"]],
+    [["VDD"], ["high_sb", "first_p", "sum_p", "hold_p"], ["VSS"], ["VO"], ["VSS.1"], ["VCM"], ["VSS.2"], ["SUM"],
+     ["VSS.3"], ["VL"], ["VSS.4"], ["low_lead"], ["low_a"], ["low_b"], ["VSS+"]],
+    [["low_so_a"], ["low_so_b"], ["low_ss_a"], ["low_ss_b"], ["low_sl_a"], ["low_sl_b"], ["low_tail_c"],
+     ["low_so_a+"], ["low_so_b+"], ["low_ss_a+"], ["low_ss_b+"], ["low_sl_a+"], ["low_sl_b+"], ["low_tail_c+"],
+     ["VDD"]],
     [["bias_p"], ["EN"]],
     [["VDD"]],
 ]
+
 
 # met3 columns joining a net's tracks, by x
 COLUMNS = {
@@ -338,12 +431,12 @@ COLUMNS = {
     "high_b": [7.625],
     "low_a": [82.235],
     "low_b": [79.905],
-    "VO": [40.6],
-    "VCM": [42.0],
-    "SUM": [43.4],
-    "low_tail_o": [58.5],
-    "low_tail_s": [59.5],
-    "low_tail_c": [60.5],
+    "VO": [-6.1, 40.6],
+    "VCM": [43.4],
+    "SUM": [42.0],
+    "high_lead": [-5.3],
+    "low_lead": [-4.5],
+    "low_tail_c": [12.0],
 }
 
 PORTS = ["VDD", "VSS", "EN", "IB", "VO", "SUM", "VCM", "VH", "VL", "POL", "OSC", "prot_in", "prot_out"]
@@ -404,14 +497,36 @@ def comparator():
             (land1 if layer == M1 else land2)(block, x, ty)
             landed.setdefault((layer, ty), []).append(x)
 
-    # columns
+    # grounded shields between the VO and SUM tracks and the ladder taps' tracks
+    for channel, tracks in enumerate(TRACKS):
+        for nets in tracks:
+            for name in nets:
+                if "." in name:
+                    spans[(name.split(".")[0], levels[channel][name])] = []
+
+    # columns, the VO column in the middle channel reaching only the lead networks' row ends
     for net, xs in COLUMNS.items():
         heights = sorted(ty for (name, ty) in spans if name == net)
         for cx in xs:
+            if net == "VO" and cx > 0:
+                heights = [ty for ty in heights if ty not in levels[4].values()]
             block.box(M3, cx - 0.2, heights[0] - 0.2, cx + 0.2, heights[-1] + 0.2)
             for ty in heights:
                 land2(block, cx, ty)
                 spans[(net, ty)].append(cx)
+
+    # resistor columns, from the heads to the tracks in the tails channel
+    top = bases[-1] + row_height(parts, ROWS[-1][4]) + TRACK_START
+    joined = {}
+    for net, cx, hy in banks(block, top):
+        joined.setdefault((net, cx), []).append(hy)
+    for (net, cx), head_ys in joined.items():
+        heights = [ty for (name, ty) in spans if name == net]
+        low, high = min(heights + head_ys), max(heights + head_ys)
+        block.box(M3, cx - 0.2, low - 0.25, cx + 0.2, high + 0.25)
+        for ty in heights:
+            land2(block, cx, ty)
+            spans[(net, ty)].append(cx)
 
     # tracks
     for (net, ty), xs in spans.items():

@@ -28,7 +28,12 @@ XPB0d bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=1
 XPB1 bias_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HIGH PREAMP
-* VO pair, its units and tails at 2.5 uA, and a res_high_po unit a device between the sides
+* Differential-difference stage comparing VO + tl dVO/dt - g (SUM - VCM) with VH. Every pair
+* unit is an lvt device of 2.5 uA on its own tail unit, and brings one res_high_po unit of
+* about 27 kOhm between the two source nodes of its pair. g is then the count ratio of
+* identical degenerated units, 4 SUM against 2 VO, and the VO pair stays linear about
+* 0.3 V either side of its balance, well beyond the preamp's own offset.
+* VO pair
 XNH1a high_a VO high_so_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH1b high_a VO high_so_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH2a high_b VH high_so_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -39,7 +44,7 @@ XNH5c high_so_b IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 XNH5d high_so_b IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRH1a high_so_a high_so_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRH1b high_so_a high_so_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
-* SUM pair, the same units
+* SUM pair
 XNH3a high_a VCM high_ss_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH3b high_a VCM high_ss_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH3c high_a VCM high_ss_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -60,7 +65,7 @@ XRH3a high_ss_a high_ss_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRH3b high_ss_a high_ss_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRH3c high_ss_a high_ss_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRH3d high_ss_a high_ss_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
-* lead pair, VO against its delayed copy
+* lead pair, VO against its delayed copy, at the VO pair's weight
 XNH15a high_a VO high_sl_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH15b high_a VO high_sl_a VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH16a high_b high_lead high_sl_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,10 +76,12 @@ XNH17c high_sl_b IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 XNH17d high_sl_b IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRH15a high_sl_a high_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRH15b high_sl_a high_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
-* lead network
+* Lead network. The lvt PMOS in triode and the NMOS capacitor set the lead time at VH,
+* which follows the transistor corner and the supply as the chain and drivers do. The
+* long NMOS carries VO up into the PMOS's range and is off at VH.
 XPH18 VO en_b high_lead VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNH18 VO EN high_lead VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNH19 VSS high_lead VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH19 VSS high_lead VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Clamp pair on VO alone. Below VCM it feeds four units into high_b, the side that keeps
 * POL low, so a SUM kick just after a reversal cannot outweigh the VO pair. From about
 * 0.3 V above VCM it dumps into VDD and carries no weight at the VH trip.
@@ -87,17 +94,16 @@ XNC3a high_tail_c IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 XNC3b high_tail_c IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNC3c high_tail_c IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNC3d high_tail_c IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Diode loads, 20 uA each at balance, low threshold to keep the pairs saturated.
-* Their mismatch sets most of the trip offset at VO, so they are longer than the
-* speed needs, l = 0.5 being the longest that keeps the loop delay.
+* diode loads, 20 uA each at balance, low threshold to keep the pairs saturated
 XPH1 high_a high_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPH2 high_b high_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirrors into the push-pull output
+* mirrors at half the load width into the push-pull output, 10 uA a branch
 XPH3 high_out high_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH4 high_n high_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNH7 high_n high_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNH8 high_out high_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* diode-connected inverter load
+* Diode-connected inverter load, long and narrow for a gain from VO near 1.8 with
+* little gate capacitance on high_out. Switches open it when disabled.
 XPH5 high_out high_out high_sb VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNH9 high_out high_out VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH6 high_sb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,7 +123,9 @@ XPH10 high_d high_z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XNH14 high_d high_z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOW PREAMP
-* VO pair, each pair's n-well on its own side's source
+* Mirror image of the high preamp against VL, with pfet_01v8_lvt units of 2.5 uA, each
+* side's n-well on its own source node.
+* VO pair
 XPL1a low_a VO low_so_a low_so_a sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL1b low_a VO low_so_a low_so_a sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL2a low_b VL low_so_b low_so_b sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -160,10 +168,11 @@ XPL17c low_sl_b bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 
 XPL17d low_sl_b bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRL15a low_sl_a low_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRL15b low_sl_a low_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
-* lead network
+* Lead network. The NMOS in triode and the PMOS capacitor set the lead time at VL,
+* and the lvt PMOS carries VO down from VH.
 XNL18 VO EN low_lead VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL18 VO en_b low_lead VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL19 VDD low_lead VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPL19 VDD low_lead VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp pair on VO alone, feeding low_b above VCM and VSS below it
 XPC1a VSS VO low_tail_c low_tail_c sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPC1b VSS VO low_tail_c low_tail_c sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -174,15 +183,15 @@ XPC3a low_tail_c bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48
 XPC3b low_tail_c bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPC3c low_tail_c bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPC3d low_tail_c bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* diode loads, low threshold to keep the pairs saturated near VL, l = 0.5 for matching
+* diode loads, low threshold to keep the pairs saturated near VL
 XNL1 low_a low_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNL2 low_b low_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirrors into the push-pull output
+* mirrors at half the load width into the push-pull output, which falls as VO rises
 XNL3 low_out low_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNL4 low_p low_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPL7 low_p low_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPL8 low_out low_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* diode-connected inverter load
+* diode-connected inverter load, as on the high side
 XPL9 low_out low_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNL5 low_out low_out low_sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNL6 low_sb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -249,7 +258,5 @@ XPO3 osc_2 osc_1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XNO3 osc_2 osc_1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO4 OSC osc_2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
 XNO4 OSC osc_2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-
-* WIRE LOADS
 
 .ends comparator

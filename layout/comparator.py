@@ -150,8 +150,9 @@ ROWS = [
     ("pfet", "VDD", "top", set(), ["tap"] + low_tails + ["tap"]),
     ("pfet", "VDD", "bottom", {"bias_p"}, ["tap"] + ["XPB0" + s for s in "abcd"] + ["XPB1", "tap"]),
 ]
-# The high rows keep their drains clear of the high_a and high_b columns, and the low rows end
-# with the logic rows.
+# The high rows keep their drains clear of the high_a and high_b columns, the logic rows start
+# at their lead networks and the VL pair row keeps its drains clear of the low_a and low_b
+# columns, which a shift of 0.5 um either way breaks.
 ROW_SHIFT = [0.9, 0.9, 0.9, -35.8, -35.8, 7.8, 30.0, 71.2]
 
 
@@ -407,9 +408,10 @@ TRACKS = [
      ["high_d+", "low_d+"],
      ["VO"],
      ["high_lead"],
+     [],
      ["low_lead"]],
     [["VDD"], ["high_sb", "first_p", "sum_p", "hold_p"], ["VSS"], ["VO"], ["VSS.1"], ["VCM"], ["VSS.2"], ["SUM"],
-     ["VSS.3"], ["VL"], ["VSS.4"], ["low_lead"], ["low_a"], ["low_b"], ["VSS+"]],
+     ["VSS.3"], ["VL"], ["VSS.4"], ["low_lead"], ["VSS.5"], ["low_a"], ["low_b"], ["VSS+"]],
     [["low_so_a"], ["low_so_b"], ["low_ss_a"], ["low_ss_b"], ["low_sl_a"], ["low_sl_b"], ["low_tail_c"],
      ["low_so_a+"], ["low_so_b+"], ["low_ss_a+"], ["low_ss_b+"], ["low_sl_a+"], ["low_sl_b+"], ["low_tail_c+"],
      ["VDD"]],

@@ -170,7 +170,7 @@ XRL15a low_sl_a low_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 XRL15b low_sl_a low_sl_b VSS sky130_fd_pr__res_high_po w=0.5 l=40
 * Lead network. The NMOS in triode and the PMOS capacitor set the lead time at VL,
 * and the lvt PMOS carries VO down from VH.
-XNL18 VO EN low_lead VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNL18 VO EN low_lead VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL18 VO en_b low_lead VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL19 VDD low_lead VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp pair on VO alone, feeding low_b above VCM and VSS below it

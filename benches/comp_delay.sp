@@ -166,15 +166,19 @@ echo "lead_low_ns = $&lead_low_ns"
 let fixed_high_ns = (10 * delay_high_20k_ns - delay_high_200k_ns) / 9
 let fixed_low_ns = (10 * delay_low_20k_ns - delay_low_200k_ns) / 9
 let loop_delay_ns = fixed_high_ns
+let loop_delay_least_ns = fixed_low_ns
 if fixed_low_ns > fixed_high_ns
   let loop_delay_ns = fixed_low_ns
+  let loop_delay_least_ns = fixed_high_ns
 end
 if failures > 0
   let loop_delay_ns = 1e9
+  let loop_delay_least_ns = -1e9
 end
 echo "fixed_high_ns = $&fixed_high_ns"
 echo "fixed_low_ns = $&fixed_low_ns"
 echo "loop_delay_ns = $&loop_delay_ns"
+echo "loop_delay_least_ns = $&loop_delay_least_ns"
 
 * SUPPLY CURRENT
 * comparator alone, over the 20 kOhm up and down ramps with both edges

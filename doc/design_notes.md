@@ -130,7 +130,7 @@ A first drawing of the comparator (76.8 x 80.2 um) passed DRC in KLayout and Mag
 
 Two things learnt from it will shape the next drawing. On the first placement, with logic nets crossing several channels, prot_in and prot_out carried about 34 fF and high_out and low_out 32 and 39 fF, and the loop delay was 6.8 ns at tt. Two logic rows facing one channel, with drains reaching it on met3 over the gate bars, brought that to 4.46 ns. And the decision stage's window is sensitive to where its capacitance sits. Capacitance on prot_out and on the stage's inner nodes pushes the window positive and capacitance on prot_in pushes it negative, so the ss_cold window first extracted to -0.011 V, outside its -0.02 V limit, and came back to -0.040 V only once the loads and mirrors moved into the logic rows and the logic channel shortened.
 
-## Comparator layout
+## Comparator layout, count-ratio drawing
 
 The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, the VH preamp's tails, its pair units, the NMOS and PMOS logic rows, the VL preamp's pair units, their tails and the PMOS bias. Each pair row faces the logic rows across one channel. The track of every net in each channel and the x of every met3 column are literal tables in the script. Only the straight stubs from a device terminal to its net's track are drawn by a loop. The restoring chains are drawn like standard cells, with each stage's NMOS and PMOS on one poly strip and the nodes between stages in local interconnect. DRC is clean in KLayout and Magic, LVS matches 168 devices, and comp_kick counts no flip at tt, ss_cold and ff_hot on the extracted netlist (comparator configuration).
 
@@ -139,6 +139,91 @@ The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, 
 - **Two stubs on one transmission gate.** Both sides of each selector gate are signal nets, and met3 stubs on one finger stood 0.44 um apart. The high_d and low_d sides reach the outermost track on met2.
 - **Columns left behind by a resize.** Lengthening the VH preamp's loads to l = 0.5 moved their drain stripes by 0.15 um, and the high_a and high_b met3 columns, written as literal x values, then merged two via2 cuts into one longer than 0.2 um (KLayout via2.1a_b). The two columns moved with the stripes. The columns of a device whose length changes must be moved with it.
 - **Spacing and latch-up slips.** A via landing sat 0.11 um from a facing gate bar, so the last track moved 0.1 um away from the row. A PMOS in the decision stage and one in the VL chain lay more than 15 um from a well tap, which a tap column and a tap over each chain PMOS fixed. A PMOS source stub started on its tap and left the device open in LVS.
+
+## Comparator with gain from VO
+
+Each preamp now compares VO + tl dVO/dt - g (SUM - VCM) with its window level. It has three pairs of identical lvt units at 2.5 uA, each unit on its own tail unit and with one res_high_po unit (w = 0.5, l = 40, about 27 kOhm) between the two source nodes of its pair. The VO pair has 2 units a side, the SUM pair 4 and the lead pair 2, so g is the count ratio 2 of degenerated units at one current density, and the VO pair stays linear about 0.3 V either side of its balance against about 0.23 V undegenerated. The lead pair compares VO with a copy of VO delayed through a MOS in triode into a MOS capacitor (an lvt PMOS over an NMOS capacitor at VH, an NMOS over a PMOS capacitor at VL), which trips each crossing early by the lead time tl of that RC. The loads drive the push-pull output through mirrors at half their width, into a long, narrow diode-connected inverter, for a gain from VO of 1.8 on the VH preamp and 1.2 on the VL preamp at tt. The VO-only clamp pairs, the restoring chains, the selector and the proteretic decision stage are unchanged.
+
+### Choice of the way out
+
+We took the lead of logic physics (the second way of the architecture's fixed-time section), for these reasons.
+- The loop delay is logic family almost whole. Without a lead, the new comparator's own delay at the 20 kOhm slope is 4.7 / 6.2 / 3.7 ns (VH) and 5.2 / 7.0 / 3.9 ns (VL) at tt / ss_cold / ff_hot (a scratch copy of the comp_delay deck with shorter ramps, schematic), of which the preamp's lag is 2.1 / 2.7 / 1.8 ns (VH). The switch drivers alone take 0.35 to 0.53 ns a crossing.
+- A preamp pole on the op-amp's physics moves only the preamp's lag into the op-amp family. The chain, decision stage, POL and drivers stay uncancelled, and cancelling them with d is what fails at the crossings, because the op-amp term at g near 3 reads -11.02 ns a period at ss_cold_low_rc against -15.31 ns at ff_hot_high_rc (drawn count-ratio core, whole CI run at commit 8863016).
+- An early trip in the proteretic stage saves at most half of its input edge and nothing of the preamp or drivers, and it already works against the corner spread (review finding G8).
+- A triode MOS over a MOS capacitor is the only term here whose time follows the transistor corner and the supply as the logic does. Its oxide capacitance cancels between R and C, so tl goes as the inverse of mobility times overdrive.
+
+With the lead carrying the logic, g is set near 0.5 + 1/beta (d near 0), so the op-amp family is held by a ratio of capacitances.
+
+### Logic remainder from the measured ratios
+
+The whole loop gives the split best, because the lead in the loop is not the lead that comp_delay sees (below). Each figure is a two-point fixed time a period, 1.25 P(20k) - 0.25 P(100k), from ratio20k at tt / ss_cold_low_rc / ff_hot_high_rc (schematic comparator with wire loads, build/runs/schematic.toml).
+
+| comparator | tt | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|
+| no lead (lead pairs' gates on VO) | +22.1 ns | +32.0 ns | +12.8 ns |
+| taken off by the VH lead (lvt PMOS, l = 3) | 14.1 ns | 29.9 ns | 11.0 ns |
+| taken off by the VL lead (NMOS, l = 7) | 14.1 ns | 16.1 ns | 13.7 ns |
+
+Without a lead the fixed time moves 1.45 and 0.58 times its tt value at the crossings. The VL lead moves 1.14 and 0.97 times, nearly flat, and the VH lead 2.12 and 0.78 times. Both crossings take more of the VH lead than tt does, so no mix of the two leads and no g puts tt and both crossings closer than about 6.1 ns together (least spread over a grid of both lead scales). The remainder that we budget is therefore about +-3.1 ns a period at the crossings, against the +-1.0 ns line of the architecture's residual table.
+
+The lead networks alone, driven by a loop-like triangle at 4.8 mV/ns, give a VH lead of 6.9 / 10.5 / 5.6 ns at tt / ss_cold_low_rc / ff_hot_high_rc (scratch deck), which matches the loop at tt and at ff_hot_high_rc. In the loop at ss_cold_low_rc the VH lead takes 15 ns a crossing, not 10.5 ns, and we have not found why.
+
+### Sizing attempts on the schematic
+
+Each attempt ran `signoff sim -j 3 build/runs/schematic.toml ratio20k intercept --corner ...` on a copy of signoff/ohmmeter.toml without the comparator's layout entry, so the op-amp, intcap and switches are extracted and the comparator, bias and ladder are schematics. The comparator carried estimated wire loads: 16 to 21 fF on the load nodes, 5 to 6 fF on the preamp outputs, 3 fF on each lead node, 18 to 19 fF on prot_in and prot_out, 25 fF on VO and on SUM, and 3 fF from each of VO and SUM to VCM.
+
+1. **Leads of about 5.6 ns, g = 2 (runs a2_loop_tt, a2_ratio_x, a2_delay_tt).** Intercept -4.35 ns at tt, ratio20k -1.19 / -3.06 / -2.09 % at tt / ss_cold_low_rc / ff_hot_high_rc. comp_delay at tt read a fixed part of -1.35 ns (VH) and -1.16 ns (VL), a gain from VO of 1.77 and 1.23, and 149 uA for the comparator over the 20 kOhm ramps. Both leads overshoot, and the split above comes from the two diagnostic runs beside this one (a2n_ratio, a2b_ratio).
+2. **VL lead halved, NMOS l = 3.3 (run a3_loop).** Intercept +3.63 / +3.06 / -3.32 ns and ratio20k +0.49 / -0.85 / -0.60 % at tt / ss_cold_low_rc / ff_hot_high_rc. The 20 kOhm ratio is inside +-1.0 % at all three, and the intercept spread of 7.0 ns cannot be centred inside +-2.5 ns. The least-squares intercept carries the loop's curvature (linearity 1.35 % at ss_cold_low_rc, 0.18 % at tt), which lifts ss_cold_low_rc by about 7 ns over its two-point figure.
+
+This is the design drawn. A third schematic attempt was not made, because the split above shows that the VH lead's corner shape, not its size, holds the spread, and no size of the present devices removes it.
+
+### Design failures
+
+- **Lead stuck below the PMOS threshold.** The first cut used a pfet_01v8 in triode for the VH lead. Its |VT| of about 1 V left high_lead stuck near 0.82 V while VO ramped up from VL, and POL rose 50 ns before the VO crossing on the 20 kOhm ramp (comp_delay, tt, schematic). The VH lead is now an lvt PMOS with a long NMOS beside it that carries VO up to the PMOS's range, and the VL lead an NMOS with an lvt PMOS that carries VO down from VH.
+- **Gain read across the POL step.** The first gain print in comp_delay read high_out at the trip plus and minus 10 mV, across the step that POL couples back into high_out at the trip, and gave -0.08. The gain is now read over the 20 mV just before the trip.
+- **Differential vectors in measures.** `meas ... find v(vo,xdut.high_lead)` fails in ngspice 45. Each node is measured on its own.
+- **Helper and main gates on one x.** The two devices of each lead network stand in one column of the logic rows, and with equal lengths their gate stubs to EN and en_b overlapped. Their lengths differ by 0.5 um or more.
+
+### Drawing
+
+The comparator was redrawn in layout/comparator.py (135.5 x 122.7 um) from the same rows and channels. Each pair unit stands over its own tail, the VL pair row groups its units in 15 wells by side, and the resistor units lie across in one bank under the NMOS bias row and one over the PMOS bias row, their heads joined to the tails channel by one met3 column a source net. The lead networks and the long output loads stand at the ends of the logic rows. Grounded met2 shields run between the VH, VO, VCM, SUM and lead tracks in both pair channels, no VO-gated unit stands beside a tap-gated one, and the VCM column stands 2.8 um from the VO column. The extracted couplings are 0.62 fF from VO to VCM, 0.29 fF to VH and 0.28 fF to VL, and 2.04 fF from SUM to VCM, 0.30 fF to VH and 0.26 fF to VL (`signoff extract signoff/comparator.toml comparator`), against 11 fF from VO to VCM on the count-ratio drawing.
+
+We drew three times and ran the loop on each extracted comparator (`signoff sim -j 3 signoff/ohmmeter.toml ratio20k ... --corner ...`, all four drawn blocks extracted).
+
+| drawing | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc | run |
+|---|---|---|---|---|---|---|
+| 1, sizes of schematic attempt 2 (commit cd86569) | +0.22 % | -1.20 % | -0.35 % | -3.01 % | -0.56 % | x1_loop |
+| 2, lead capacitors trimmed (commit 454bf3c) | +1.33 % | +0.79 % | | -0.25 % | | x2_ratio |
+| 3, VL lead NMOS at l = 4.6 (commit 3c123b6) | +0.76 % | +0.25 % | -0.03 % | -1.08 % | -0.36 % | x3_loop |
+
+- **Lead nodes heavier than estimated.** On the first drawing each lead node carried about 21 fF of wiring against the 3 fF estimate, so both leads grew by about a third, and the VH lead's excess at ss_cold_low_rc grew with it (-3.01 % there). The lead capacitors went from l = 2 and 2.5 to l = 1.4 and 1.45, which restores the node capacitance of the schematic. The VL lead's track also ran beside low_a (4.85 fF), which fed the preamp's own swing into its lead input, and a grounded shield now runs between them.
+- **Met3 beside the low_a column.** A VL pair drain landed 0.1 um from the low_a column's end in channel 5. The row's offset is 7.8 um, and 0.5 um either way breaks it again.
+- **Latch-up distance at the row ends.** The first left end had its devices more than 15 um from a tap (Magic LU.2 and LU.3). A tap column stands between the lead networks and the VH output load.
+
+### Extracted loop on the third drawing
+
+Each figure is from `signoff sim -j 3 signoff/ohmmeter.toml ratio20k intercept comp_delay comp_thresholds comp_kick --corner tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_high_rc --out build/runs/x3_loop` at commit 3c123b6, all four drawn blocks extracted, bias and ladder as schematics.
+
+| figure | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| ratio20k | +0.76 % | +0.25 % | -0.03 % | -1.08 % | -0.36 % |
+| intercept | +5.95 ns | +7.73 ns | +0.62 ns | +4.45 ns | -1.49 ns |
+| linearity of the period | 0.34 % | 0.93 % | 0.15 % | 1.82 % | 0.09 % |
+| fixed delay, VH / VL crossing | -0.45 / +3.14 ns | -4.49 / +5.05 ns | +0.03 / +1.62 ns | -4.53 / +4.93 ns | +0.03 / +1.62 ns |
+| lead at 20 kOhm, VH / VL | 6.41 / 3.79 ns | 10.05 / 4.22 ns | 5.28 / 3.76 ns | 10.01 / 4.24 ns | 5.27 / 3.75 ns |
+| gain from VO, VH / VL preamp | 1.77 / 1.22 | 2.03 / 1.79 | 1.61 / 0.78 | 2.21 / 1.90 | 1.48 / 0.73 |
+| proteretic window | -0.261 V | -0.038 V | -0.647 V | -0.038 V | -0.652 V |
+| comp_kick flips | 0 | 0 | 0 | 0 | 0 |
+| odd periods at 20 kOhm | 0 | 0 | 0 | 0 | 0 |
+| comparator idle current | 149 uA | 129 uA | 176 uA | 129 uA | 177 uA |
+
+The 20 kOhm ratio holds +-1.5 % at every corner and +-1.0 % at all but ss_cold_low_rc, and the intercept row is missed at tt, ss_cold and ss_cold_low_rc. The periods are not straight in R where the intercept misses. At tt the fixed time between 20 and 50 kOhm is +2.9 ns and between 100 and 200 kOhm +8.5 ns, so the leads take off less at the slow slopes than their RC predicts, and the least-squares intercept rides on the 200 kOhm point. comp_delay shows the same at ss_cold, where the VH crossing is 3.9 ns early at 20 kOhm and 1.6 ns late at 200 kOhm. The lead pair's input at 200 kOhm is only about 3 mV, and we read this as a slope-dependent trip of the lead pair against its own offset, not yet shown. The preamp gain from VO stays under 2 on the VL preamp (0.73 to 1.9), against the aim of 2.
+
+The comparator configuration passes on the third drawing (`signoff run -j 1 signoff/comparator.toml`, DRC in KLayout and Magic, LVS, extraction and comparator_kick at tt, ss_cold and ff_hot, area 16,619 um2).
+
+The project rows loop_delay_late and loop_delay_early hold each crossing's fixed delay, lead included, between -1.25 and +0.25 ns. The third drawing misses both (+3.14 and -0.45 ns at tt, +5.05 and -4.49 ns at ss_cold). We stopped after three recorded attempts on this comparator (schematic attempts 1 and 2, drawings 1 to 3), and the intercept stays missed with its best figures those of the third drawing above.
+
+The shift of the third drawing against its own schematic with wire loads was not run. Against schematic attempt 2, whose leads differ (capacitors at l = 2 and 2.5, VL NMOS at l = 3.3), the 20 kOhm ratio moved +0.27 / -0.23 / +0.24 % at tt / ss_cold_low_rc / ff_hot_high_rc and the intercept +2.32 / +1.39 / +1.83 ns.
 
 ## Model
 

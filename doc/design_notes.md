@@ -219,9 +219,9 @@ Each figure is from `signoff sim -j 3 signoff/ohmmeter.toml ratio20k intercept c
 
 The 20 kOhm ratio holds +-1.5 % at every corner and +-1.0 % at all but ss_cold_low_rc, and the intercept row is missed at tt, ss_cold and ss_cold_low_rc. The periods are not straight in R where the intercept misses. At tt the fixed time between 20 and 50 kOhm is +2.9 ns and between 100 and 200 kOhm +8.5 ns, so the leads take off less at the slow slopes than their RC predicts, and the least-squares intercept rides on the 200 kOhm point. comp_delay shows the same at ss_cold, where the VH crossing is 3.9 ns early at 20 kOhm and 1.6 ns late at 200 kOhm. The lead pair's input at 200 kOhm is only about 3 mV, and we read this as a slope-dependent trip of the lead pair against its own offset, not yet shown. The preamp gain from VO stays under 2 on the VL preamp (0.73 to 1.9), against the aim of 2.
 
-The comparator configuration passes on the third drawing (`signoff run -j 1 signoff/comparator.toml`, DRC in KLayout and Magic, LVS, extraction and comparator_kick at tt, ss_cold and ff_hot, area 16,619 um2).
+The chip draws 398 uA at tt with 20 kOhm (`signoff sim -j 1 signoff/ohmmeter.toml supply --corner tt`, third drawing), against 466 uA with the count-ratio comparator, and the comparator alone idles at 149 uA. The comparator configuration passes on the third drawing (`signoff run -j 1 signoff/comparator.toml`, DRC in KLayout and Magic, LVS, extraction and comparator_kick at tt, ss_cold and ff_hot, area 16,619 um2).
 
-The project rows loop_delay_late and loop_delay_early hold each crossing's fixed delay, lead included, between -1.25 and +0.25 ns. The third drawing misses both (+3.14 and -0.45 ns at tt, +5.05 and -4.49 ns at ss_cold). We stopped after three recorded attempts on this comparator (schematic attempts 1 and 2, drawings 1 to 3), and the intercept stays missed with its best figures those of the third drawing above.
+The project rows loop_delay_late and loop_delay_early hold each crossing's fixed delay, lead included, between -1.25 and +0.25 ns. On the third drawing loop_delay_late is missed at all five corners (+1.62 to +5.05 ns), and loop_delay_early is met at tt, ff_hot and ff_hot_high_rc (-0.45 to +0.03 ns) and missed at ss_cold and ss_cold_low_rc (-4.49 and -4.53 ns). The tt figures were confirmed on the bench with both prints (`signoff sim -j 1 signoff/ohmmeter.toml comp_delay --corner tt --out build/runs/x3_delay_tt`), and the other corners come from the fixed parts that x3_loop printed. We stopped after three recorded attempts on this comparator (schematic attempts 1 and 2, drawings 1 to 3), and the intercept stays missed with its best figures those of the third drawing above.
 
 The shift of the third drawing against its own schematic with wire loads was not run. Against schematic attempt 2, whose leads differ (capacitors at l = 2 and 2.5, VL NMOS at l = 3.3), the 20 kOhm ratio moved +0.27 / -0.23 / +0.24 % at tt / ss_cold_low_rc / ff_hot_high_rc and the intercept +2.32 / +1.39 / +1.83 ns.
 

@@ -223,7 +223,7 @@ The chip draws 398 uA at tt with 20 kOhm (`signoff sim -j 1 signoff/ohmmeter.tom
 
 The project rows loop_delay_late and loop_delay_early hold each crossing's fixed delay, lead included, between -1.25 and +0.25 ns. On the third drawing loop_delay_late is missed at all five corners (+1.62 to +5.05 ns), and loop_delay_early is met at tt, ff_hot and ff_hot_high_rc (-0.45 to +0.03 ns) and missed at ss_cold and ss_cold_low_rc (-4.49 and -4.53 ns). The tt figures were confirmed on the bench with both prints (`signoff sim -j 1 signoff/ohmmeter.toml comp_delay --corner tt --out build/runs/x3_delay_tt`), and the other corners come from the fixed parts that x3_loop printed. We stopped after three recorded attempts on this comparator (schematic attempts 1 and 2, drawings 1 to 3), and the intercept stays missed with its best figures those of the third drawing above.
 
-The shift of the third drawing against its own schematic with wire loads was not run. Against schematic attempt 2, whose leads differ (capacitors at l = 2 and 2.5, VL NMOS at l = 3.3), the 20 kOhm ratio moved +0.27 / -0.23 / +0.24 % at tt / ss_cold_low_rc / ff_hot_high_rc and the intercept +2.32 / +1.39 / +1.83 ns.
+Against its own schematic with the estimated wire loads, the third drawing shifts the intercept by -0.69 ns at tt (+6.64 ns on the schematic, `signoff sim -j 1 build/runs/schematic_wire.toml intercept --corner tt`). The other four corners of that shift were not run. Against schematic attempt 2, whose leads differ (capacitors at l = 2 and 2.5, VL NMOS at l = 3.3), the 20 kOhm ratio moved +0.27 / -0.23 / +0.24 % at tt / ss_cold_low_rc / ff_hot_high_rc and the intercept +2.32 / +1.39 / +1.83 ns.
 
 ## Model
 

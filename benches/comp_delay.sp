@@ -50,7 +50,7 @@ cosc osc 0 2p
 
 .control
 set num_threads=1
-save vo sum drvs pol vmeter#branch
+save vdd vo sum drvs pol vmeter#branch xdut.high_out xdut.low_out
 tran 0.05n 52u 0 0.5n
 let failures = 0
 
@@ -98,21 +98,73 @@ echo "delay_high_200k_ns = $&delay_high_200k_ns"
 echo "delay_low_20k_ns = $&delay_low_20k_ns"
 echo "delay_low_200k_ns = $&delay_low_200k_ns"
 
+* PREAMP GAIN AND LAG
+* Gain from VO to each preamp output over the 20 mV just before the static trip on
+* the slow ramps, clear of the step that POL couples back at the trip. The lag runs
+* from the VO crossing to the output reaching its value 3 mV before the trip on the
+* 20 kOhm ramp.
+let vo_high_far = trip_high - 0.025
+let vo_high_near = trip_high - 0.005
+let vo_high_ref = trip_high - 0.003
+let vo_low_far = trip_low + 0.025
+let vo_low_near = trip_low + 0.005
+let vo_low_ref = trip_low + 0.003
+let out_high_far = 1e9
+let out_high_near = 1e9
+let out_high_ref = 1e9
+let out_low_far = 1e9
+let out_low_near = 1e9
+let out_low_ref = 1e9
+let out_high_20k = 1e9
+let out_low_20k = 1e9
+meas tran out_high_far find v(xdut.high_out) when v(vo)=$&vo_high_far rise=1 from=0.5u to=22u
+meas tran out_high_near find v(xdut.high_out) when v(vo)=$&vo_high_near rise=1 from=0.5u to=22u
+meas tran out_high_ref find v(xdut.high_out) when v(vo)=$&vo_high_ref rise=1 from=0.5u to=22u
+meas tran out_low_far find v(xdut.low_out) when v(vo)=$&vo_low_far fall=1 from=22u to=43u
+meas tran out_low_near find v(xdut.low_out) when v(vo)=$&vo_low_near fall=1 from=22u to=43u
+meas tran out_low_ref find v(xdut.low_out) when v(vo)=$&vo_low_ref fall=1 from=22u to=43u
+meas tran out_high_20k when v(xdut.high_out)=$&out_high_ref rise=1 from=43u to=44u
+meas tran out_low_20k when v(xdut.low_out)=$&out_low_ref rise=1 from=43u to=44u
+foreach name out_high_far out_high_near out_high_ref out_low_far out_low_near out_low_ref out_high_20k out_low_20k
+  if $name > 1e8
+    let failures = failures + 1
+  end
+end
+let preamp_gain_high = (out_high_near - out_high_far) / 0.02
+let preamp_gain_low = (out_low_far - out_low_near) / 0.02
+let preamp_gain_low = abs(preamp_gain_low)
+let preamp_lag_high_ns = (out_high_20k - cross_high_20k) * 1e9
+let preamp_lag_low_ns = (out_low_20k - cross_low_20k) * 1e9
+if failures > 0
+  let preamp_gain_high = 1e9
+  let preamp_gain_low = 1e9
+  let preamp_lag_high_ns = 1e9
+  let preamp_lag_low_ns = 1e9
+end
+echo "preamp_gain_high = $&preamp_gain_high"
+echo "preamp_gain_low = $&preamp_gain_low"
+echo "preamp_lag_high_ns = $&preamp_lag_high_ns"
+echo "preamp_lag_low_ns = $&preamp_lag_low_ns"
+
 * FIXED PART
 * The delay is taken as a fixed part plus a part in proportion to R, so two
 * slopes a decade apart give td = (10 d20 - d200)/9 for each edge.
 let fixed_high_ns = (10 * delay_high_20k_ns - delay_high_200k_ns) / 9
 let fixed_low_ns = (10 * delay_low_20k_ns - delay_low_200k_ns) / 9
 let loop_delay_ns = fixed_high_ns
+let loop_delay_least_ns = fixed_low_ns
 if fixed_low_ns > fixed_high_ns
   let loop_delay_ns = fixed_low_ns
+  let loop_delay_least_ns = fixed_high_ns
 end
 if failures > 0
   let loop_delay_ns = 1e9
+  let loop_delay_least_ns = -1e9
 end
 echo "fixed_high_ns = $&fixed_high_ns"
 echo "fixed_low_ns = $&fixed_low_ns"
 echo "loop_delay_ns = $&loop_delay_ns"
+echo "loop_delay_least_ns = $&loop_delay_least_ns"
 
 * SUPPLY CURRENT
 * comparator alone, over the 20 kOhm up and down ramps with both edges

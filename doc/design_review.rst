@@ -119,3 +119,113 @@ After the first circuit the Loop and Error budget sections of the plan were revi
      - comp_delay through the real switches into a resistor at every corner; switch_ron prints the POL delay to the current reversal
 
 Neither review reached the counter, the Python package or the model beyond R3, R5 and R7, and they had no review of their own. They follow the plan's section on the counter and software, and the counter testbench, the reset testbench, the flow's timing and the model row cover them.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed by reading its netlists, the design notes, the datasheet's error budget and the records, by a whole CI run in a fresh clone at commit e1470ac, and by a probe of the 20 kOhm loop around its reversals at tt and at both crossings of passives against transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The model missed 4.1 to 4.7 ns a period, about 2 ns at each crossing and almost the same at all five corners. It read an intercept of -4.61 ns at tt where the loop read -0.56 ns, and listed range misses at ff_hot that the transistor loop does not show.
+     - serious
+     - The reversal testbench times one reversal's parts inside the 20 kOhm loop at every corner. The missing time is the comparator's own delay in the loop. The decks that held SUM on a bench source (comp_delay and the model's comparator deck) saw the VCM tap ride with VO and SUM through about 11 fF of comparator wiring and read the delay 1.1 to 1.7 ns a crossing short. The model's deck now refers each trip to the riding VCM, and the tap's ride is a model term of its own (design notes, loop time at the reversal).
+     - model_intercept row (the model's intercept through 20 and 50 kOhm within 1 ns of the loop's) and reversal_residual row (the parts add up to the period within 0.5 ns), both at every corner
+   * - F2
+     - Over 30 seeds the intercept's sigma was 2.00 ns at tt and 3.08 ns at ss_cold, and the worst seed read -8.2 ns, which puts that die's 20 kOhm ratio beyond 1.5 % at a corner of the specification.
+     - serious
+     - Not fixed. A comparator with degenerated pairs, gain from VO and a lead on VO was drawn and extracted. Over 30 seeds its VH preamp's g spread two times less (sigma 0.10 at tt), its VL preamp's no less (0.85), 3 of 30 seeds left a preamp untripped at tt and at ss_cold, and it missed the intercept at three corners, so it is not kept (design notes, comparator with gain from VO).
+     - weight_mismatch_high and weight_mismatch_low rows over 30 seeds at tt and ss_cold (missed, pending); ``make record-intercept-mismatch`` (in the records)
+   * - F3
+     - The decision stage's early trip worked against the corner spread. Its inverted window was -0.039 V at ss_cold, where the loop delay is longest, and -0.80 V at ff_hot, where it is shortest.
+     - serious
+     - Not fixed. The lead of logic physics that was tried shrank the spread of the fixed delay only on the VL crossing. The count-ratio comparator keeps its decision stage and its early trip, credited with nothing.
+     - loop_delay_late and loop_delay_early rows on comp_delay at every corner (missed, pending); proteretic_window row; intercept row at five corners
+   * - F4
+     - The switches' rail-gate poly fingers were contacted at one end. Extracted with resistance, outside sign-off, they added about 0.19 ns at each edge at tt, about 0.8 ns of intercept a period, which no row saw.
+     - serious
+     - The rail gates' fingers are contacted at both ends, the far bar strapped on met2 to the driver's drop. With the rail gates extracted with resistance the POL delay at tt grows by 41 / 24 ps on the rising / falling edge, against 68 / 41 ps with one end contacted. The 0.19 ns of the review came from a whole-block resistance extraction, most of it in nets other than the rail gates.
+     - ``make record-switch-gate-resistance`` at tt, ss_cold and ff_hot, before and after (in the records); switch_ron row at every corner
+   * - F5
+     - The comparator was the largest block at about 230 uA idle, and the chip drew 466 uA of its 500 uA at tt.
+     - minor
+     - The count-ratio comparator stays, so the chip's current is as before. The comparator with gain from VO idled at 149 uA and the chip drew 398 uA at tt with it.
+     - supply row at tt; the datasheet's current by block
+   * - F6
+     - With a gate shorter than the timeout that closes after exactly one OSC edge, the counter stored a period count of zero with no flag. GATE_CLOCKS and TIMEOUT_CLOCKS are parameters an integrator may set.
+     - minor
+     - The counter flags a gate that closes with no whole period inside it.
+     - counter testbench cases with GATE_CLOCKS below TIMEOUT_CLOCKS (counter_failures row)
+   * - F7
+     - comp_delay carried no row, so CI did not run it and the loop delay that the intercept rides on was held by no gate.
+     - minor
+     - comp_delay prints each crossing's fixed delay, and the project rows loop_delay_late and loop_delay_early hold each between -1.25 and +0.25 ns, net of any lead, which is the logic remainder of the revised plan. The count-ratio comparator misses both at every corner.
+     - loop_delay_late and loop_delay_early rows at every corner (missed, pending)
+   * - F8
+     - The preamps' gain from VO was 0.5 to 0.9, so their noise referred to VO was 2.7 to 4.1 mV rms and the stretch row ratio_noise read 0.038 to 0.062 % against 0.02 %.
+     - minor
+     - Not fixed on the kept comparator. The comparator with gain from VO brought ratio_noise to 0.031 % at tt (model testbench), still above 0.02 %.
+     - ratio_noise stretch row of the model testbench at every corner (missed, pending)
+
+Review of the revised fixed-time plan
+-------------------------------------
+
+The revised section on fixed time by family was then read against the specification, the comparator, blocks and layout sections of the plan and the findings above, with the quoted figures checked against the design notes, datasheet and records. Nothing was simulated in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The logic family cannot be cut to 0.5 ns a crossing. The switch drivers alone take 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot, and at the crossings the logic delay moves 1.73 and 0.59 times its tt value while 1/wu moves 0.94 and 1.19 times, so a remainder of 0.5 ns a crossing still leaves about 1.4 ns a period.
+     - serious
+     - Cutting the logic alone was dropped. A lead of logic physics on VO was tried. Its VH lead took 2.12 times its tt share at ss_cold_low_rc, so no sizes put tt and both crossings closer than about 6 ns, and that comparator is not kept.
+     - loop_delay_late and loop_delay_early rows at every corner; switch_ron's POL delay to the reversal; intercept row at five corners
+   * - G2
+     - Gain from VO, a short delay and the comparator's current cannot all hold at once. A stage lags a ramp by A C/gm, and at A = 2 with 30 to 36 uS into 25 to 35 fF that is 1.4 to 2.3 ns a crossing.
+     - serious
+     - The comparator with gain from VO reached 1.5 to 2.2 on its VH preamp and 0.7 to 1.9 on its VL preamp within 149 uA, and it is not kept. A preamp pole on the op-amp's physics was not tried.
+     - comp_delay prints each preamp's gain from VO and its lag on the 20 kOhm ramp at every corner; supply row
+   * - G3
+     - The 4.05 to 4.66 ns a period that the model missed was absorbed only by g near 3. With d sized for the logic alone the intercept would read about +4.4 ns at tt and +5.1 ns at ss_cold. Carrying the term in the model removes nothing from the loop.
+     - serious
+     - The term was found (F1). Quieting the VCM tap with 10 pF removes nothing from the loop and slows the tap's settling to about 450 ns, so it was not kept. The time is the comparator's real delay in the loop and is budgeted at its loop value, 2.4 to 4.3 ns a crossing. The VCM ride's own share, -1.15 to -1.29 ns a period, is absorbed in d at a cost of 0.03 and 0.14 ns at the two crossings.
+     - reversal testbench at every corner; model_intercept row; intercept row at five corners
+   * - G4
+     - The ratio budget gave the intercept about 1.55 ns while the residual table allowed 2.95 ns with 3 ns of 3 sigma on top, 1.80 % at low C with the rest of the budget. Mismatch also shifts the intercept's mean, and the 30 seeds ran only at tt and ss_cold.
+     - serious
+     - Budget corrected in the plan. The 30-seed record of the intercept exists at tt and ss_cold on the count-ratio comparator. The record at both crossings with each seed's 20 kOhm ratio was not run, for want of CPU time (240 loop runs of 6 to 7 CPU-minutes each).
+     - ``make record-intercept-mismatch`` at tt and ss_cold (in the records); the record at both crossings is open in the pending list
+   * - G5
+     - Drawing the comparator moved the intercept by +1.35 to +3.39 ns over the five corners, unseen by comp_delay. The 11 fF from VO to the VCM wiring alone took about 1.8 ns off.
+     - serious
+     - The comparator with gain from VO was drawn with grounded met2 shields between the tap, VO, SUM and lead tracks, for 0.62 fF from VO to VCM and 2.04 fF from SUM to VCM (extracted), and its drawing shifted the intercept by -0.69 ns at tt against its schematic with wire loads. It is not kept, and the count-ratio drawing keeps its 11 fF.
+     - design notes (comparator with gain from VO); the reversal testbench prints the VCM ride at every corner
+   * - G6
+     - The blocks table summed to 393 uA rather than 425 uA, and with 236 uA measured for the rest a 450 uA chip leaves the comparator about 210 uA.
+     - minor
+     - Table corrected in the plan. The comparator's current is left as drawn, about 220 uA at tt.
+     - supply row at tt; the datasheet's current by block
+   * - G7
+     - Without a clamp, at g near 2.2 a 100 mV SUM step steers about 48 % of a SUM pair at 0.2 V overdrive, more than a railed VO pair's full-scale current, so the new preamp would flip.
+     - minor
+     - The VO-only clamp pairs stay in the count-ratio comparator, and they stayed in the comparator with gain from VO, which flipped at no corner.
+     - reversal_kick row at every corner; single_edge_20k row
+   * - G8
+     - The proteretic stage cannot trip before its input edge starts, so its early trip saves at most half of that edge's transition a crossing and nothing of the preamp, chain or drivers.
+     - minor
+     - The early trip is credited with nothing. Its window is measured at every corner.
+     - proteretic_window row at every corner; comp_delay at every corner

@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells and the layout have not changed since), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make records` runs them all.
+These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells have not changed since, and of the layout only the switches, whose rail gates were strapped at both ends later, which moves switch_ron's POL delay by about 2 ps an edge with capacitance only), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make records` runs them all.
 
 ## Intercept over mismatch (`make record-intercept-mismatch`)
 
@@ -12,6 +12,8 @@ The intercept testbench over 30 fixed seeds at tt and at ss_cold. The nominal in
 | ss_cold | 30 of 30 | 0.32 % | +0.17 ns, 3.08 ns | -8.2 to +4.5 ns | 20.3 to 27.4 ns/kOhm |
 
 Every seed now converts with a period linear in R, where the comparator before the longer loads and mirrors lost its window on 9 seeds at tt and 14 at ss_cold. The intercept still spreads with the weight g over mismatch, by about 6 ns at tt and 9 ns at ss_cold at 3 sigma. The slope spreads with the trip levels, which cancel in the ratio.
+
+The mean shift from the nominal intercept plus 3 sigma is 1.11 + 6.00 = 7.1 ns at tt and 1.70 + 9.24 = 10.9 ns at ss_cold, against the 2.0 ns that the error budget allows it. The record was not run at the two crossings of passives against transistors, nor with each seed's 20 kOhm ratio, because the full set is 240 loop runs of 6 to 7 CPU-minutes each. The pending list keeps it open.
 
 ## SUM load (`make record-sum-load`)
 

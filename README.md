@@ -29,35 +29,49 @@ The counter (`rtl/counter.sv`) runs on a 32 MHz clock. It sequences EN and SEL, 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone at commit 8863016 on 2026-12-23 (exit 0, 1780 s at 8 cores). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
+Every figure below comes from one whole `.ci/run` in a fresh clone at commit eaad0ee on 2026-12-24, with an empty HOME (exit 0, 1663 s at 8 cores; CI aims at 30 minutes). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
 |---|---|---|---|---|---|---|---|
-| ratio error, 20 kOhm | within 1.5 % | +0.04 % | +0.42 % | -0.29 % | +1.35 % | -1.12 % | met |
-| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.32 % | -0.32 % | met |
-| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.03 % | +0.11 % | -0.16 % | +0.20 % | met |
-| conversion, 60 kOhm | within 1.5 % | -0.04 % | +0.06 % | -0.11 % | +0.22 % | -0.22 % | met |
-| intercept | within 3 ns | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns | missed at the crossings, pending |
+| ratio error, 20 kOhm | within 1.5 % | +0.01 % | +0.39 % | -0.31 % | +1.39 % | -1.12 % | met |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.29 % | -0.31 % | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.02 % | +0.11 % | -0.16 % | +0.20 % | met |
+| conversion, 60 kOhm | within 1.5 % | -0.03 % | +0.06 % | -0.11 % | +0.21 % | -0.22 % | met |
+| intercept | within 3 ns | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns | missed at the crossings, pending |
 | op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | met, extracted op-amp |
-| phase margin | at least 55 deg | 80.1 | 79.8 | 73.1 | 66.9 | 85.0 | met |
+| phase margin | at least 55 deg | 80.1 | 79.8 | 73.1 | 66.9 | 85.1 | met |
 | first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | met |
 | first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | met |
 | bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | met |
 | supply current, 20 kOhm | below 500 uA | 466 uA | | | | | met |
-| model against transistors, period at 50 kOhm | within 1 % | -0.26 % | -0.25 % | -0.34 % | -0.28 % | -0.33 % | met |
-| ratio noise of a 1 ms conversion, model (estimate) | below 0.02 % rms, stretch | 0.043 % | 0.040 % | 0.056 % | 0.038 % | 0.062 % | stretch, missed, pending |
+| model against transistors, period at 50 kOhm | within 1 % | +0.22 % | +0.12 % | +0.29 % | +0.18 % | +0.21 % | met |
+| ratio noise of a 1 ms conversion, model (estimate) | below 0.02 % rms, stretch | 0.043 % | 0.040 % | 0.056 % | 0.037 % | 0.062 % | stretch, missed, pending |
 
 | logic row | limit | figure | status |
 |---|---|---|---|
-| counter testbench failures | 0 | 0 of 634 checks, 26 cases | met |
+| counter testbench failures | 0 | 0 of 730 checks, 30 cases | met |
 | unknown counter outputs after reset, Icarus | 0 | 0 in 484 samples | met |
-| worst setup slack, slow and fast, 5 % derate, 32 MHz | at least 0 | 4.39 ns (slow) | met |
+| worst setup slack, slow and fast, 5 % derate, 32 MHz | at least 0 | 4.37 ns (slow) | met |
 | worst hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns (fast) | met |
 | routing, antenna and electrical violations after the stock flow | 0 | 0 | met |
 
 The three planted faults of the ohmmeter configuration (a bias start-up switch on the inverted enable, an op-amp bias unit wired to the comparator, a short-period check one clock short) each turn their row from met to failing, and the intcap configuration's layout fault fails its capacitance row.
 
-Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), no flip at a reversal and no odd 20 kOhm period at any corner, loop modulus margin 0.70 to 0.78 (at least 0.5), switch on-resistance 15.6 to 20.6 Ohm (at most 25). The sigma of g over 30 seeds is 0.21 / 0.35 on the VH preamp and 0.89 / 0.97 on the VL preamp at tt / ss_cold against 0.0233, missed and pending, and at ss_cold one seed never trips the VL preamp with SUM 10 mV below VCM. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
+Project rows, all at the five corners of the same run:
+
+| project row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
+|---|---|---|---|---|---|---|---|
+| decision-stage window | below -0.02 V | -0.273 V | -0.039 V | -0.801 V | -0.039 V | -0.801 V | met |
+| flips at a 100 mV SUM kick after a reversal | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| odd periods of the 20 kOhm conversion | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| loop modulus margin | at least 0.5 | 0.74 | 0.74 | 0.78 | 0.76 | 0.70 | met |
+| switch on-resistance, worst of the two rails | at most 25 Ohm | 18.0 | 20.6 | 16.5 | 20.6 | 16.5 | met |
+| model's intercept through 20 and 50 kOhm less the loop's | within 1 ns | +0.83 ns | +0.28 ns | +0.49 ns | +0.59 ns | +0.50 ns | met |
+| 20 kOhm period's excess over 2RC less the reversal testbench's parts | within 0.5 ns | +0.09 ns | -0.03 ns | -0.01 ns | +0.07 ns | -0.06 ns | met |
+| fixed delay of the later crossing, comp_delay | -1.25 to +0.25 ns | +1.84 ns | +3.05 ns | +1.16 ns | +3.05 ns | +1.16 ns | missed, pending |
+| fixed delay of the earlier crossing, comp_delay | -1.25 to +0.25 ns | +1.65 ns | +2.81 ns | +1.02 ns | +2.81 ns | +1.02 ns | missed, pending |
+
+comp_delay simulates the comparator alone, so the crossed corners repeat its transistor corners. The sigma of g over 30 seeds is 0.21 / 0.35 on the VH preamp and 0.89 / 0.97 on the VL preamp at tt / ss_cold against 0.0233 (comp_weight in the same run), missed and pending; at ss_cold seed 2 never trips the VL preamp with SUM 10 mV below VCM, so signoff reports both weight rows as not measured. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
 
 | block | size | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -66,7 +80,7 @@ Project rows: decision-stage window -0.273 / -0.039 / -0.801 V (below -0.02 V), 
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
 | switches | 71.0 x 60.9 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures and the attempts at the intercept and at the spread of g are in `doc/design_notes.md`.
+Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures, the attempts at the intercept and at the spread of g, and the comparator with gain from VO that was drawn, extracted and not kept are in `doc/design_notes.md`. The findings of the design reviews, each with its fix or the reason for none and the run that covers it, are in `doc/design_review.rst`.
 
 ## Use
 

@@ -66,58 +66,60 @@ The shunt capacitance across a resistor couples each drive step into SUM and sho
 
 ## Specification
 
-Every figure is from the whole CI run at commit 8863016, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
+Every figure is from the whole CI run at commit eaad0ee on 2026-12-24, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | source | status |
 |---|---|---|---|---|---|---|---|---|
-| ratio error, 20 kOhm | within 1.5 % | +0.04 % | +0.42 % | -0.29 % | +1.35 % | -1.12 % | transistors, extracted | met |
-| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.32 % | -0.32 % | transistors, extracted | met |
-| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.03 % | +0.11 % | -0.16 % | +0.20 % | transistors, extracted | met |
-| conversion, 60 kOhm against 100 kOhm | within 1.5 % | -0.04 % | +0.06 % | -0.11 % | +0.22 % | -0.22 % | transistors, extracted | met |
-| intercept of period against R | within 3 ns | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns | transistors, extracted | missed at the crossings |
+| ratio error, 20 kOhm | within 1.5 % | +0.01 % | +0.39 % | -0.31 % | +1.39 % | -1.12 % | transistors, extracted | met |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.29 % | -0.31 % | transistors, extracted | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.02 % | +0.11 % | -0.16 % | +0.20 % | transistors, extracted | met |
+| conversion, 60 kOhm against 100 kOhm | within 1.5 % | -0.03 % | +0.06 % | -0.11 % | +0.21 % | -0.22 % | transistors, extracted | met |
+| intercept of period against R | within 3 ns | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns | transistors, extracted | missed at the crossings |
 | op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | extracted op-amp | met |
-| phase margin of the integrator loop | at least 55 deg | 80.1 deg | 79.8 deg | 73.1 deg | 66.9 deg | 85.0 deg | transistors, extracted | met |
+| phase margin of the integrator loop | at least 55 deg | 80.1 deg | 79.8 deg | 73.1 deg | 66.9 deg | 85.1 deg | transistors, extracted | met |
 | first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | transistors, extracted | met |
 | first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | transistors, extracted | met |
 | bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | bias schematic | met |
 | supply current, 20 kOhm | below 500 uA | 466 uA | | | | | transistors, extracted | met |
-| model against transistors, period at 50 kOhm | within 1 % | -0.26 % | -0.25 % | -0.34 % | -0.28 % | -0.33 % | model and transistors | met |
-| ratio noise of a 1 ms conversion (stretch) | below 0.02 % rms | 0.043 % | 0.040 % | 0.056 % | 0.038 % | 0.062 % | model, an estimate from .noise | missed |
-| counter testbench failures | 0 | 0 of 634 checks | | | | | RTL in Icarus | met |
+| model against transistors, period at 50 kOhm | within 1 % | +0.22 % | +0.12 % | +0.29 % | +0.18 % | +0.21 % | model and transistors | met |
+| ratio noise of a 1 ms conversion (stretch) | below 0.02 % rms | 0.043 % | 0.040 % | 0.056 % | 0.037 % | 0.062 % | model, an estimate from .noise | missed |
+| counter testbench failures | 0 | 0 of 730 checks | | | | | RTL in Icarus | met |
 | unknown counter outputs after reset | 0 | 0 in 484 samples | | | | | RTL in Icarus | met |
-| setup slack at 32 MHz, slow and fast, 5 % derate | at least 0 | 4.39 ns | | | | | routed counter | met |
+| setup slack at 32 MHz, slow and fast, 5 % derate | at least 0 | 4.37 ns | | | | | routed counter | met |
 | hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns | | | | | routed counter | met |
 | routing, antenna and electrical violations | 0 | 0 | | | | | routed counter | met |
 
-The intercept misses at the two crossings because the loop delay of about 2 ns a crossing is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 809 cells on a die of 147 x 147 um.
+The intercept misses at the two crossings because the comparator's delay in the loop, 2.8 to 4.9 ns a crossing as the model reads it, is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 847 cells on a die of 148.9 x 148.9 um.
 
-The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at tt, ss_cold and ss_cold with low R and C, 12 points between 20.0 and 21.1 kOhm at ff_hot (worst -1.61 %), and 62 points between 20.0 and 26.1 kOhm at ff_hot with high R and C (worst -2.13 %). The transistor loop at those corners reads -0.29 % and -1.12 % at 20 kOhm, because the model misses a fixed time of about 4.3 ns a period that the transistors show (error budget), so these listed points are the model's and not the circuit's. Once the model read the loop delay as the loop sees it (error budget, below), it listed no point beyond 1.5 % at any corner, with the worst at +1.49 % at ss_cold with low R and C (model testbench at commit 25d858b, single runs).
+The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at any corner. Its worst points are all at 20 kOhm: +0.18 / +0.40 / +1.49 / -0.94 % at tt / ss_cold / ss_cold with low R and C / ff_hot with high R and C. At ff_hot the worst is -0.15 % near 25 kOhm (model testbench in the same run). The model's intercept through 20 and 50 kOhm lies within 0.28 to 0.83 ns of the transistor loop's at the five corners (the model_intercept row), so the model's range reads what the circuit would.
 
 ## Error budget
 
-The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at each corner, from block simulations of the whole CI run at commit 8863016.
+The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at 50 kOhm at each corner, from the block simulations of the model testbench in the whole CI run at commit eaad0ee. The extracted blocks are used there as in the loop.
 
-| term per period | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C |
+| term per period, at 50 kOhm | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C |
 |---|---|---|---|---|---|
 | switch on-resistance, 2 Rsw C | +0.34 ns | +0.44 ns | +0.27 ns | +0.34 ns | +0.34 ns |
-| loop delay at both crossings | +7.25 ns | +12.27 ns | +4.33 ns | +12.54 ns | +4.26 ns |
-| op-amp with the SUM load, less the weight g | -12.19 ns | -15.49 ns | -10.94 ns | -11.02 ns | -15.31 ns |
-| intercept from the model | -4.61 ns | -2.79 ns | -6.35 ns | +1.85 ns | -10.72 ns |
-| intercept of the transistor loop | -0.56 ns | +1.87 ns | -2.06 ns | +6.01 ns | -6.43 ns |
-| loop time that the model misses | +4.05 ns | +4.66 ns | +4.29 ns | +4.16 ns | +4.29 ns |
+| comparator delay in the loop, both crossings | +14.15 ns | +18.88 ns | +11.37 ns | +18.94 ns | +11.24 ns |
+| ride of the VCM tap | -2.58 ns | -2.92 ns | -2.18 ns | -2.28 ns | -2.82 ns |
+| op-amp with the SUM load, less the weight g | -12.16 ns | -15.44 ns | -10.88 ns | -11.02 ns | -15.04 ns |
+| sum of the fixed terms at 50 kOhm | -0.25 ns | +0.95 ns | -1.43 ns | +6.99 ns | -6.29 ns |
+| intercept of the model, least squares over the intercept testbench's four resistances | +0.30 ns | +1.64 ns | -1.00 ns | +6.41 ns | -5.56 ns |
+| intercept of the transistor loop, same fit (intercept row) | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns |
+| intercept through 20 and 50 kOhm, model less transistor loop | +0.83 ns | +0.28 ns | +0.49 ns | +0.59 ns | +0.50 ns |
 
-The model takes C, the switch resistances, the trip levels, the fixed loop delays, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so 1/beta of 1.41 to 1.52) from block simulations. The weight g is 2.86 to 2.91 on the VH preamp and 3.23 to 3.49 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The last line is a time of 4.1 to 4.7 ns a period, nearly the same at every corner, that the transistor loop shows and the block simulations do not. Probing the loop puts it at the reversal, about 2 ns late at each crossing. Its cause was found later. The comparator deck held SUM on a bench source while the ladder's VCM rode with the VO ramp, so it read the loop delay about 1.2 ns a crossing short (design notes, loop time at the reversal). The model now reads the delay as the loop sees it and carries the ride of VCM as a term of its own, and its intercept through 20 and 50 kOhm lies within 0.11 to 0.80 ns of the transistor loop's at the five corners. The table above is from the model before that change.
+The model takes C, the switch resistances, the trip levels, the comparator's delay at each crossing with SUM riding on VCM as it does in the loop, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so beta of 0.66 to 0.71) from block simulations. The weight g is 2.86 to 2.90 on the VH preamp and 3.23 to 3.45 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The comparator's delay in the loop is 3.61 / 3.47 ns at the VH / VL crossing at tt, 4.86 / 4.58 ns at ss_cold and 2.88 / 2.80 ns at ff_hot; each crossing counts it about twice, as VO overshoots by the delay and the next ramp must undo it. The tap term is the ride of VCM through the comparator's wiring, which SUM follows (design notes, loop time at the reversal). The intercept testbench's least-squares line and the model's differ from the terms at 50 kOhm because the tap's ride depends on the ramp's length.
 
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|
-| residual intercept | -0.29 to +0.42 % at the three corners, -1.12 and +1.35 % at the crossings | ratio20k, whole CI run at commit 8863016 |
+| residual intercept | -0.31 to +0.39 % at the three corners, -1.12 and +1.39 % at the crossings | ratio20k, whole CI run at commit eaad0ee, extracted |
 | channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels |
 | shunt-capacitance difference at its 0.025 pF limit | 0.5 % | records, shunt-capacitance mismatch |
 | simulator accuracy, half the tolerance and step | 0.002 % | records, half step |
 | counter quantization, one clock at each end of two 0.5 ms gates | 0.013 % at most | calculation |
-| noise of one conversion | 0.038 to 0.062 % rms | model, an estimate |
+| noise of one conversion | 0.037 to 0.062 % rms | model, an estimate |
 
-The noise line is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model testbench takes the decision noise of each preamp and the noise density on SUM from .noise at the operating point of each crossing, and treats every crossing's error as staying in the later edges. It misses the stretch target of 0.02 %, mostly from the preamps, whose gain from VO of 0.5 to 0.9 leaves 2.7 to 4.1 mV rms referred to VO at tt. The kit's res_high_po gives exactly 4kTR in .noise (a lone resistor in the same testbench), so the ladder's and the bias's poly resistors are not silent.
+The noise line is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model testbench takes the decision noise of each preamp and the noise density on SUM from .noise at the operating point of each crossing, and treats every crossing's error as staying in the later edges. It misses the stretch target of 0.02 %, mostly from the preamps, whose gain from VO of 0.90 / 0.52 at tt (VH / VL preamp, comp_delay, extracted comparator) leaves 2.7 / 4.1 mV rms referred to VO. The kit's res_high_po gives exactly 4kTR in .noise (a lone resistor in the same testbench), so the ladder's and the bias's poly resistors are not silent.
 
 ## Supply current
 
@@ -129,29 +131,29 @@ The noise line is an estimate, because ngspice has no periodic noise analysis an
 | ladder, switches and resistor drive | 38 uA, the remainder | |
 | whole chip, 20 kOhm selected | 466 uA | supply testbench, extracted blocks |
 
-All figures are from the whole CI run at commit 8863016. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA.
+All figures are from the whole CI run at commit eaad0ee. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA. The revised fixed-time plan (design review) aims the chip at 450 uA at tt with about 210 uA for the comparator. The count-ratio comparator kept here draws 230.5 uA idle, so that target stays open in the pending list.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit 8863016. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period. The model lines fall below the points toward 20 kOhm by the loop time that the model misses.
+The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit eaad0ee. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
 
 ![Conversion error over the sensor range](img/conversion_range.png)
 
-The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit 8863016, model).
+The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit eaad0ee, model).
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit 8863016, extracted). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit eaad0ee, extracted). A flat line is a linear period, and its level is the intercept.
 
 ![Decision-stage thresholds](img/thresholds.png)
 
-The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit 8863016, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
+The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit eaad0ee, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
 
 ![Loop waveform](img/loop_waveform.png)
 
-VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (records, loop waveform, extracted). SUM steps by about 40 mV at each reversal, mostly the drive step coupled through the resistor's shunt capacitance, and settles within 10 ns.
+VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (`make record-waveform` at commit eaad0ee, extracted). SUM steps by about 40 mV at each reversal, mostly the drive step coupled through the resistor's shunt capacitance, and settles within 10 ns.
 
 ![Layout of the op-amp](img/layout_opamp.png)
 ![Layout of the comparator](img/layout_comparator.png)
@@ -162,4 +164,4 @@ The four drawn blocks of the analog core, from build/gds by doc/layout_images.py
 
 ![Layout of the counter](img/layout_counter.png)
 
-The counter after the stock OpenROAD flow on sky130hd, a die of 147 x 147 um (`make flow` in the whole CI run at commit 8863016).
+The counter after the stock OpenROAD flow on sky130hd, a die of 148.9 x 148.9 um (`make flow` in the whole CI run at commit eaad0ee).

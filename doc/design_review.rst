@@ -217,7 +217,7 @@ The revised section on fixed time by family was then read against the specificat
    * - G6
      - The blocks table summed to 393 uA rather than 425 uA, and with 236 uA measured for the rest a 450 uA chip leaves the comparator about 210 uA.
      - minor
-     - Table corrected in the plan. The comparator's current is left as drawn, about 220 uA at tt.
+     - Table corrected in the plan. The comparator's current is left as drawn, 230.5 uA idle at tt (comp_thresholds, whole CI run at commit eaad0ee), and the chip draws 466 uA; the 450 uA target is open in the pending list.
      - supply row at tt; the datasheet's current by block
    * - G7
      - Without a clamp, at g near 2.2 a 100 mV SUM step steers about 48 % of a SUM pair at 0.2 V overdrive, more than a railed VO pair's full-scale current, so the new preamp would flip.

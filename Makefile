@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance clean
+.PHONY: all venv test pytest layout flow signoff run lock records record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-intercept-mismatch-crossings record-ratio-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance clean
 
 all: test
 
@@ -60,7 +60,7 @@ run: venv
 RECORDS := records/records.toml
 OUT := build/records
 
-records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance
+records: record-sum-load record-equal record-shunt-mismatch record-faulty-sensor record-half-step record-intercept-mismatch record-intercept-mismatch-crossings record-ratio-mismatch record-crossings record-comp-delay record-waveform record-counter-loop record-switch-gate-resistance
 
 record-sum-load: venv layout
 	signoff sim $(RECORDS) sum_load --corner tt --at csum=1p,2p,4p --out $(OUT)/sum_load
@@ -108,6 +108,14 @@ record-switch-gate-resistance: venv layout
 
 record-intercept-mismatch: venv layout
 	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner tt,ss_cold --samples 30 --out $(OUT)/intercept_mismatch
+
+# the same 30 seeds at the two crossings of passives against transistors
+record-intercept-mismatch-crossings: venv layout
+	signoff sim -j $(JOBS) signoff/ohmmeter.toml intercept --corner ss_cold_low_rc,ff_hot_high_rc --samples 30 --out $(OUT)/intercept_mismatch_crossings
+
+# each seed's 20 kOhm ratio at tt, ss_cold and both crossings
+record-ratio-mismatch: venv layout
+	signoff sim -j $(JOBS) signoff/ohmmeter.toml ratio20k --corner tt,ss_cold,ss_cold_low_rc,ff_hot_high_rc --samples 30 --out $(OUT)/ratio20k_mismatch
 
 clean:
 	rm -rf build

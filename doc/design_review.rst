@@ -207,8 +207,8 @@ The revised section on fixed time by family was then read against the specificat
    * - G4
      - The ratio budget gave the intercept about 1.55 ns while the residual table allowed 2.95 ns with 3 ns of 3 sigma on top, 1.80 % at low C with the rest of the budget. Mismatch also shifts the intercept's mean, and the 30 seeds ran only at tt and ss_cold.
      - serious
-     - Budget corrected in the plan. The 30-seed record of the intercept exists at tt and ss_cold on the count-ratio comparator. The record at both crossings with each seed's 20 kOhm ratio was not run, for want of CPU time (240 loop runs of 6 to 7 CPU-minutes each).
-     - ``make record-intercept-mismatch`` at tt and ss_cold (in the records); the record at both crossings is open in the pending list
+     - Budget corrected in the plan. On the count-ratio comparator the intercept's mean shift plus 3 sigma over 30 seeds is 7.1 / 10.9 / 8.4 / 8.9 ns at tt / ss_cold and the two crossings against 2.0 ns, and 7 and 9 seeds at the two crossings read the 20 kOhm ratio beyond 1.5 % (worst +1.88 and -2.23 %), while every seed meets it at tt and ss_cold. Not fixed: the spread is that of g, whose rows are missed; it is open in the pending list.
+     - ``make record-intercept-mismatch`` at tt and ss_cold, ``make record-intercept-mismatch-crossings`` and ``make record-ratio-mismatch`` at commit eaad0ee (records)
    * - G5
      - Drawing the comparator moved the intercept by +1.35 to +3.39 ns over the five corners, unseen by comp_delay. The 11 fF from VO to the VCM wiring alone took about 1.8 ns off.
      - serious

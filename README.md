@@ -80,7 +80,7 @@ comp_delay simulates the comparator alone, so the crossed corners repeat its tra
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
 | switches | 71.0 x 60.9 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept over 30 seeds, which converts on every seed and spreads with g. The design failures, the attempts at the intercept and at the spread of g, and the comparator with gain from VO that was drawn, extracted and not kept are in `doc/design_notes.md`. The findings of the design reviews, each with its fix or the reason for none and the run that covers it, are in `doc/design_review.rst`.
+Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept and the 20 kOhm ratio over 30 seeds, which convert on every seed and spread with g: at the two crossings 7 and 9 of the 30 seeds read the 20 kOhm ratio beyond 1.5 % (worst +1.88 and -2.23 %, extracted, at commit eaad0ee), a miss that the nominal ratio row does not show and that the pending list keeps open. The design failures, the attempts at the intercept and at the spread of g, and the comparator with gain from VO that was drawn, extracted and not kept are in `doc/design_notes.md`. The findings of the design reviews, each with its fix or the reason for none and the run that covers it, are in `doc/design_review.rst`.
 
 ## Use
 

@@ -89,7 +89,7 @@ Every figure is from the whole CI run at commit eaad0ee on 2026-12-24, with the 
 | hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns | | | | | routed counter | met |
 | routing, antenna and electrical violations | 0 | 0 | | | | | routed counter | met |
 
-The intercept misses at the two crossings because the comparator's delay in the loop, 2.8 to 4.9 ns a crossing as the model reads it, is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 847 cells on a die of 148.9 x 148.9 um.
+The intercept misses at the two crossings because the comparator's delay in the loop, 2.8 to 4.9 ns a crossing as the model reads it, is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there on the nominal die, but over 30 fixed seeds of mismatch 16 of 60 dies at the two crossings read it beyond 1.5 % (records, 20 kOhm ratio over mismatch), because the weight g spreads with mismatch. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 847 cells on a die of 148.9 x 148.9 um.
 
 The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at any corner. Its worst points are all at 20 kOhm: +0.18 / +0.40 / +1.49 / -0.94 % at tt / ss_cold / ss_cold with low R and C / ff_hot with high R and C. At ff_hot the worst is -0.15 % near 25 kOhm (model testbench in the same run). The model's intercept through 20 and 50 kOhm lies within 0.28 to 0.83 ns of the transistor loop's at the five corners (the model_intercept row), so the model's range reads what the circuit would.
 
@@ -113,6 +113,7 @@ The model takes C, the switch resistances, the trip levels, the comparator's del
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|
 | residual intercept | -0.31 to +0.39 % at the three corners, -1.12 and +1.39 % at the crossings | ratio20k, whole CI run at commit eaad0ee, extracted |
+| spread over mismatch, 30 fixed seeds | sigma 0.36 / 0.45 / 0.47 / 0.44 % at tt / ss_cold and the two crossings; 7 and 9 of 30 seeds beyond 1.5 % at the crossings (worst +1.88 and -2.23 %), none at tt and ss_cold | records, 20 kOhm ratio over mismatch, commit eaad0ee, extracted |
 | channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels |
 | shunt-capacitance difference at its 0.025 pF limit | 0.5 % | records, shunt-capacitance mismatch |
 | simulator accuracy, half the tolerance and step | 0.002 % | records, half step |

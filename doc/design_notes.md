@@ -121,6 +121,8 @@ The rows weight_mismatch_high and weight_mismatch_low hold sigma of g over 30 se
 
 A diagnostic netlist with loads, mirrors and inverters at four times their width and length still read 0.125 (VH) and 0.072 (VL) at tt, and the tail-count ratio alone is estimated at 0.013 to 0.033. Holding sigma of g at 0.0233 needs the trip within about 15 mV of the VO pair's balance, which these unit devices cannot give without cancelling the preamp's offset or a wider linear range in the VO pair. The rows stay missed and pending with the figures of the whole run.
 
+- **Ratio beyond the specification on mismatched dies at the crossings.** Over the same 30 fixed seeds, the 20 kOhm ratio reads beyond 1.5 % on 7 seeds at ss_cold with low R and C (worst +1.88 %) and 9 at ff_hot with high R and C (worst -2.23 %), and on none at tt and ss_cold (`make record-ratio-mismatch` at commit eaad0ee, extracted; records). Cause: the nominal ratio at the crossings is +1.39 and -1.12 %, and the spread of g moves each seed's intercept by 2.4 to 2.7 ns at one sigma there, at 0.15 to 0.19 % a ns. The ratio row judges the nominal die only, so CI shows it as met. Fix: none kept. It needs the spread of g (rows above) and the crossings' nominal intercept brought in together; the degenerated pairs of the comparator with gain from VO halved the VH preamp's spread at tt and the VL preamp's at ss_cold but left 0.85 on the VL preamp at tt (below), and that comparator was not kept.
+
 ## Comparator layout, first drawing not kept
 
 A first drawing of the comparator (76.8 x 80.2 um) passed DRC in KLayout and Magic, matched in LVS, and held the reversal_kick row at tt, ss_cold and ff_hot on its extracted netlist. The preamp units were in one common-centroid row a preamp, with each PMOS pair's well islands tied to their own tail nodes. It was not kept, for two reasons.

@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells have not changed since, and of the layout only the switches, whose rail gates were strapped at both ends later, which moves switch_ron's POL delay by about 2 ps an edge with capacitance only), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make records` runs them all.
+These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells have not changed since, and of the layout only the switches, whose rail gates were strapped at both ends later, which moves switch_ron's POL delay by about 2 ps an edge with capacitance only), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make -k records` runs them all, going on past a record whose testbench misses its row (signoff sim then exits non-zero).
 
 ## Intercept over mismatch (`make record-intercept-mismatch`)
 
@@ -13,7 +13,65 @@ The intercept testbench over 30 fixed seeds at tt and at ss_cold. The nominal in
 
 Every seed now converts with a period linear in R, where the comparator before the longer loads and mirrors lost its window on 9 seeds at tt and 14 at ss_cold. The intercept still spreads with the weight g over mismatch, by about 6 ns at tt and 9 ns at ss_cold at 3 sigma. The slope spreads with the trip levels, which cancel in the ratio.
 
-The mean shift from the nominal intercept plus 3 sigma is 1.11 + 6.00 = 7.1 ns at tt and 1.70 + 9.24 = 10.9 ns at ss_cold, against the 2.0 ns that the error budget allows it. The record was not run at the two crossings of passives against transistors, nor with each seed's 20 kOhm ratio, because the full set is 240 loop runs of 6 to 7 CPU-minutes each. The pending list keeps it open.
+The mean shift from the nominal intercept plus 3 sigma is 1.11 + 6.00 = 7.1 ns at tt and 1.70 + 9.24 = 10.9 ns at ss_cold, against the 2.0 ns that the error budget allows it. The two crossings and each seed's 20 kOhm ratio are the next two records.
+
+## Intercept over mismatch at the crossings (`make record-intercept-mismatch-crossings`)
+
+The intercept testbench over the same 30 fixed seeds at the two crossings of passives against transistors, run at commit eaad0ee on 2026-12-24 with `signoff sim -j 7` (the target's command on 7 cores), the four drawn blocks extracted. The nominal intercept is +6.00 ns at ss_cold with low R and C and -6.43 ns at ff_hot with high R and C (single runs in the same record, as in the whole CI run at that commit).
+
+| corner | seeds that convert | largest departure from a straight line | intercept, mean and sigma | intercept, range | slope range | mean shift plus 3 sigma |
+|---|---|---|---|---|---|---|
+| ss_cold, low R and C | 30 of 30 | 0.31 % | +4.69 ns, 2.36 ns | -1.7 to +7.8 ns | 15.9 to 21.4 ns/kOhm | 1.31 + 7.07 = 8.4 ns |
+| ff_hot, high R and C | 30 of 30 | 0.22 % | -7.32 ns, 2.68 ns | -14.7 to -2.8 ns | 17.2 to 23.8 ns/kOhm | 0.89 + 8.04 = 8.9 ns |
+
+Both miss the 2.0 ns by a factor of four, as at tt and ss_cold: the spread is the weight g's over mismatch, and at the crossings it adds to a nominal intercept already beyond the 3 ns of the specification.
+
+## 20 kOhm ratio over mismatch (`make record-ratio-mismatch`)
+
+The ratio20k testbench over the same 30 fixed seeds at tt, ss_cold and both crossings, run at commit eaad0ee on 2026-12-24 with `signoff sim -j 7`, the four drawn blocks extracted. The seeds are signoff's fixed draws, numbered as in the record above, and at the crossings a seed's ratio error follows its intercept there with a correlation of 0.98 and 0.92 and a slope of 0.19 and 0.15 % a ns, as one die's figures would.
+
+| corner | nominal | mean and sigma over 30 seeds | range | seeds beyond 1.5 % | seeds beyond 1.0 % |
+|---|---|---|---|---|---|
+| tt | +0.01 % | -0.17 %, 0.36 % | -1.04 to +0.49 % | none | 1 (seed 1) |
+| ss_cold | +0.39 % | +0.13 %, 0.45 % | -0.87 to +0.82 % | none | none |
+| ss_cold, low R and C | +1.39 % | +1.12 %, 0.47 % | +0.03 to +1.88 % | 7 (seeds 6, 9, 14, 16, 19, 28, 30) | 19 |
+| ff_hot, high R and C | -1.12 % | -1.27 %, 0.44 % | -2.23 to -0.46 % | 9 (seeds 1, 4, 5, 7, 12, 17, 23, 24, 29) | 20 |
+
+At tt and ss_cold every seed is inside the 1.5 % of the specification. At the crossings 16 of 60 seeds are beyond it, worst +1.88 % (seed 28) and -2.23 % (seed 1): the nominal ratio there sits near the limit, and the spread of g over mismatch moves it by 0.45 % at one sigma. The ratio row of the specification is judged on the nominal die only, so signoff shows it as met; this record is where the die-to-die miss shows, and the pending list keeps it open. Each seed's figures, with misses beyond 1.5 % in bold:
+
+| seed | ratio20k, tt | ss_cold | ss_cold, low R and C | ff_hot, high R and C | intercept, ss_cold, low R and C | ff_hot, high R and C |
+|---|---|---|---|---|---|---|
+| 1 | -1.04 % | -0.87 % | +0.03 % | **-2.23 %** | -1.72 ns | -14.71 ns |
+| 2 | +0.09 % | +0.38 % | +1.32 % | -0.89 % | +5.48 ns | -5.57 ns |
+| 3 | -0.10 % | +0.31 % | +1.33 % | -1.34 % | +5.71 ns | -7.52 ns |
+| 4 | -0.59 % | -0.11 % | +0.81 % | **-1.90 %** | +3.07 ns | -12.28 ns |
+| 5 | -0.88 % | -0.66 % | +0.56 % | **-1.97 %** | +2.92 ns | -8.86 ns |
+| 6 | +0.23 % | +0.77 % | **+1.84 %** | -0.80 % | +7.77 ns | -4.26 ns |
+| 7 | -0.75 % | -0.80 % | +0.05 % | **-1.87 %** | -1.58 ns | -12.48 ns |
+| 8 | -0.20 % | +0.03 % | +0.99 % | -1.42 % | +4.40 ns | -7.83 ns |
+| 9 | +0.05 % | +0.44 % | **+1.53 %** | -0.96 % | +6.60 ns | -5.59 ns |
+| 10 | +0.10 % | +0.45 % | +1.49 % | -0.89 % | +6.48 ns | -5.05 ns |
+| 11 | -0.34 % | -0.18 % | +0.63 % | -1.38 % | +2.23 ns | -9.35 ns |
+| 12 | -0.39 % | -0.10 % | +1.08 % | **-1.56 %** | +4.90 ns | -6.80 ns |
+| 13 | -0.17 % | +0.15 % | +1.07 % | -1.35 % | +4.58 ns | -8.44 ns |
+| 14 | +0.09 % | +0.54 % | **+1.53 %** | -1.07 % | +6.72 ns | -5.89 ns |
+| 15 | +0.02 % | +0.31 % | +1.17 % | -0.94 % | +5.10 ns | -6.40 ns |
+| 16 | +0.23 % | +0.54 % | **+1.60 %** | -0.66 % | +6.59 ns | -3.69 ns |
+| 17 | -0.54 % | -0.36 % | +0.75 % | **-1.78 %** | +3.68 ns | -8.32 ns |
+| 18 | -0.04 % | +0.27 % | +1.17 % | -1.14 % | +5.15 ns | -7.60 ns |
+| 19 | +0.13 % | +0.57 % | **+1.56 %** | -1.00 % | +6.81 ns | -5.24 ns |
+| 20 | -0.04 % | +0.32 % | +1.32 % | -1.23 % | +6.01 ns | -6.80 ns |
+| 21 | -0.31 % | -0.33 % | +0.63 % | -1.14 % | +1.70 ns | -7.66 ns |
+| 22 | +0.06 % | +0.46 % | +1.41 % | -1.10 % | +6.21 ns | -6.19 ns |
+| 23 | -0.51 % | -0.23 % | +0.75 % | **-1.82 %** | +3.23 ns | -10.17 ns |
+| 24 | -0.32 % | +0.10 % | +1.14 % | **-1.64 %** | +5.05 ns | -8.30 ns |
+| 25 | +0.04 % | +0.44 % | +1.37 % | -1.11 % | +6.03 ns | -6.33 ns |
+| 26 | +0.02 % | +0.19 % | +1.29 % | -0.77 % | +5.21 ns | -4.02 ns |
+| 27 | -0.20 % | +0.00 % | +0.91 % | -1.23 % | +3.99 ns | -7.36 ns |
+| 28 | +0.49 % | +0.82 % | **+1.88 %** | -0.46 % | +7.74 ns | -2.79 ns |
+| 29 | -0.51 % | -0.30 % | +0.77 % | **-1.72 %** | +3.18 ns | -9.19 ns |
+| 30 | +0.23 % | +0.68 % | **+1.67 %** | -0.75 % | +7.45 ns | -4.95 ns |
+
 
 ## SUM load (`make record-sum-load`)
 
@@ -37,7 +95,7 @@ ratio20k at tt with reltol = 5e-5 and a 1 ns maximum step reads +0.038 %, agains
 
 ## Comparator delay (`make record-comp-delay`)
 
-comp_delay drives VO with ramps at the 20 kOhm and 200 kOhm slopes and times the current reversal in a 20 kOhm resistor on the extracted switches from the VO crossing of the static trip level. The fixed part is 1.83 / 3.05 / 1.15 ns on the VH edge and 1.65 / 2.81 / 1.03 ns on the VL edge at tt / ss_cold / ff_hot, and the comparator draws 220 / 197 / 266 uA. The budget of the plan is 0.65 ns at tt and 0.85 ns at ss_cold, which is not met (design notes).
+comp_delay drives VO with ramps at the 20 kOhm and 200 kOhm slopes and times the current reversal in a 20 kOhm resistor on the extracted switches from the VO crossing of the static trip level. The fixed part is 1.83 / 3.05 / 1.15 ns on the VH edge and 1.65 / 2.81 / 1.03 ns on the VL edge at tt / ss_cold / ff_hot, and the comparator draws 220 / 197 / 266 uA. The budget of the plan is 0.65 ns at tt and 0.85 ns at ss_cold, which is not met (design notes). The same testbench in the whole CI run at commit eaad0ee (extracted comparator and switches) gives fixed parts of 1.84 / 3.05 / 1.16 ns (VH) and 1.65 / 2.81 / 1.02 ns (VL), a preamp gain from VO of 0.90 / 1.19 / 0.73 (VH) and 0.52 / 0.77 / 0.38 (VL), and a preamp lag on the 20 kOhm ramp of -1.14 / -1.04 / -1.15 ns (VH) and -1.32 / -1.19 / -1.27 ns (VL); a negative lag is a preamp output that reaches its slow-ramp level before VO reaches the matching level.
 
 ## Supply crossings (`make record-crossings`)
 
@@ -67,7 +125,7 @@ The 60 kOhm reading lies within the quantization of a 2048-clock gate (about 0.0
 
 ## Loop waveform (`make record-waveform`)
 
-VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run at commit 16b0d35. The period there is 396.8 ns.
+VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run at commit eaad0ee with the four drawn blocks extracted. The period there is 396.8 ns.
 
 ## Gate resistance of the switches (`make record-switch-gate-resistance`)
 

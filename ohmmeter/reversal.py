@@ -10,11 +10,11 @@ counted, and it is printed as a capacitance as well.
 
 import argparse
 import dataclasses
-import os
 import sys
 
 import numpy as np
 
+from .post import osc_edges, run_file, supply_volts
 from .waveform import WaveformError, column, crossings, read_wrdata
 
 BLOCK_EDGES = ("plus", "minus", "slow")   # order of the bench ramps in the deck
@@ -234,9 +234,8 @@ def loop_parts(columns, bench, block):
 
 
 def osc_period(columns, vdd, settle_fraction=0.45, least=2):
-    time = column(columns, "time")
-    edges = crossings(time, column(columns, "v(osc)"), vdd / 2, 1)
-    edges = edges[edges > settle_fraction * time[-1]]
+    edges = osc_edges(columns, vdd)
+    edges = edges[edges > settle_fraction * column(columns, "time")[-1]]
     if len(edges) < least + 1:
         raise WaveformError(f"{len(edges)} settled OSC edges, {least + 1} needed")
     return (edges[-1] - edges[0]) / (len(edges) - 1)
@@ -288,12 +287,9 @@ def main(argv=None):
     parser.add_argument("--pin", type=float, default=2e-12)
     arguments = parser.parse_args(argv)
     try:
-        vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise WaveformError("no supply given (--vdd or SIGNOFF_VDD)")
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.file)
-        bench = Bench(float(vdd), arguments.resistance, arguments.shunt, arguments.pin)
-        for line in report(read_wrdata(path), bench):
+        bench = Bench(supply_volts(arguments), arguments.resistance, arguments.shunt,
+                      arguments.pin)
+        for line in report(read_wrdata(run_file(arguments.file)), bench):
             print(line)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -86,7 +86,9 @@ save vo drvs sw vcm sum
 tran 0.1n 21.75u 0 1n
 let failures = 0
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop edge_high_plus edge_low_plus edge_high_minus edge_low_minus sum_high_20k sum_low_20k sum_high_200k sum_low_200k vcm_edge_high_20k vcm_edge_low_20k vcm_edge_high_200k vcm_edge_low_200k sum_high_plus sum_low_plus sum_high_minus sum_low_minus vcm_high_plus vcm_low_plus vcm_high_minus vcm_low_minus
+* every measure starts at 1e9, so one that finds nothing stays there and is counted
+set measures = ( cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop edge_high_plus edge_low_plus edge_high_minus edge_low_minus sum_high_20k sum_low_20k sum_high_200k sum_low_200k vcm_edge_high_20k vcm_edge_low_20k vcm_edge_high_200k vcm_edge_low_200k sum_high_plus sum_low_plus sum_high_minus sum_low_minus vcm_high_plus vcm_low_plus vcm_high_minus vcm_low_minus )
+foreach name $measures
   let $name = 1e9
 end
 
@@ -143,7 +145,7 @@ meas tran vcm_low_plus find v(vcm) at=edge_low_plus
 meas tran vcm_high_minus find v(vcm) at=edge_high_minus
 meas tran vcm_low_minus find v(vcm) at=edge_low_minus
 
-foreach name cross_high_20k cross_low_20k cross_high_200k cross_low_200k edge_high_20k edge_low_20k edge_high_200k edge_low_200k high_plus low_plus high_minus low_minus vcm_high_20k vcm_low_20k vcm_high_200k vcm_low_200k cross_high_loop cross_low_loop vcm_high_loop vcm_low_loop edge_high_plus edge_low_plus edge_high_minus edge_low_minus sum_high_20k sum_low_20k sum_high_200k sum_low_200k vcm_edge_high_20k vcm_edge_low_20k vcm_edge_high_200k vcm_edge_low_200k sum_high_plus sum_low_plus sum_high_minus sum_low_minus vcm_high_plus vcm_low_plus vcm_high_minus vcm_low_minus
+foreach name $measures
   if $name > 1e8
     let failures = failures + 1
   end

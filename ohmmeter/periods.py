@@ -41,6 +41,24 @@ def odd_periods(edges, start, stop, settle=SETTLE_PERIODS, tolerance=0.1):
     return int(np.count_nonzero(np.abs(periods / median - 1.0) > tolerance))
 
 
+def select_step(edges, select_edge, before=3):
+    """Phase of the select edge in the sensor period, and the shortest interval after it.
+
+    The counter restarts its short-period check at a change of SEL, so only intervals between
+    edges after the select edge count.
+    """
+    edges = np.asarray(edges, dtype=float)
+    earlier = edges[edges < select_edge]
+    later = edges[edges > select_edge]
+    if len(earlier) < before + 1:
+        raise WaveformError(f"{len(earlier)} edges before SEL, {before + 1} needed for the phase")
+    if len(later) < 2:
+        raise WaveformError(f"{len(later)} edges after SEL, 2 needed for an interval")
+    period = np.median(np.diff(earlier[-before - 1:]))
+    phase = (select_edge - earlier[-1]) / period
+    return phase, np.diff(later).min()
+
+
 def ratio_error_pct(sensor_period, reference_period, sensor_ohm, reference_ohm):
     """Error of the period ratio against the resistor ratio, in percent of reading."""
     if sensor_period <= 0 or reference_period <= 0:

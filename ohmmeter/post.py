@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from . import periods
+from .counts import CLOCK_HZ
 from .waveform import WaveformError, column, crossings, read_wrdata
 
 
@@ -51,6 +52,15 @@ def ratio(arguments):
     print(f"ratio = {sensor / reference:.6f}")
     print(f"error_pct = {error:.4f}")
     print(f"odd_periods = {odd}")
+
+
+def select_step(arguments):
+    vdd = supply_volts(arguments)
+    columns = read_wrdata(run_file(arguments.file))
+    phase, shortest = periods.select_step(osc_edges(columns, vdd), select_edge(columns, vdd))
+    print(f"select_phase = {phase:.4f}")
+    print(f"shortest_interval_ns = {shortest * 1e9:.3f}")
+    print(f"shortest_interval_clocks = {shortest * CLOCK_HZ:.3f}")
 
 
 def intercept(arguments):
@@ -134,6 +144,10 @@ def main(argv=None):
     command.add_argument("--sensor", type=float, required=True)
     command.add_argument("--reference", type=float, default=100e3)
     command.set_defaults(action=ratio)
+
+    command = commands.add_parser("select-step")
+    command.add_argument("--file", default="sel_step.dat")
+    command.set_defaults(action=select_step)
 
     command = commands.add_parser("intercept")
     command.add_argument("--files", nargs="+", required=True)

@@ -201,3 +201,38 @@ def test_activity_counts_edges_and_current(tmp_path, monkeypatch, capsys):
     assert found["edges_short"] == 30
     assert found["median_period_short_ns"] == pytest.approx(500, abs=0.1)
     assert found["idd_short_ua"] == pytest.approx(1000, rel=1e-3)
+
+
+def select_file(path, after, select=2.95e-6, stop=9e-6):
+    time = np.arange(0, stop, 1e-9)
+    rising = np.r_[np.arange(0.25e-6, select, 0.4e-6), after]
+    write(path, {"time": time, "v(osc)": square(np.r_[rising, stop], time, duty=0.1),
+                 "v(sel)": np.where(time >= select, VDD, 0.0)})
+
+
+@pytest.mark.parametrize("after, shortest", [
+    ([3.06e-6, 3.12e-6, 5.1e-6, 7.1e-6], 60e-9),
+    ([3.5e-6, 5.5e-6, 5.6e-6, 7.6e-6], 100e-9),
+    ([4.0e-6, 6.0e-6, 8.0e-6], 2e-6),
+])
+def test_select_step_known_answer(tmp_path, monkeypatch, capsys, after, shortest):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    select_file(tmp_path / "sel_step.dat", after)
+    assert post.main(["--vdd", "1.8", "select-step"]) == 0
+    found = figures(capsys)
+    assert found["select_phase"] == pytest.approx(0.75, abs=3e-3)
+    assert found["shortest_interval_ns"] == pytest.approx(shortest * 1e9, abs=0.01)
+    assert found["shortest_interval_clocks"] == pytest.approx(shortest * 32e6, abs=1e-3)
+
+
+def test_select_step_ignores_the_interval_across_sel():
+    edges = np.r_[np.arange(0.0, 4.0, 1.0), 3.2, 5.2, 7.2]
+    phase, shortest = periods.select_step(np.sort(edges), 3.1)
+    assert phase == pytest.approx(0.1)
+    assert shortest == pytest.approx(2.0)
+
+
+def test_select_step_needs_two_edges_after_sel(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    select_file(tmp_path / "sel_step.dat", [4.0e-6])
+    assert post.main(["--vdd", "1.8", "select-step"]) == 1

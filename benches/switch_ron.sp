@@ -34,7 +34,7 @@ xmvtp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.22 ad=10.08 as=10.08 pd=3
 .control
 set num_threads=1
 save v(pol) v(sum) v(drvs) v(drvr) v(vdd) v(vtn) v(vtp)
-+ v(xdut.gps) v(xdut.gns) v(xdut.gpr) v(xdut.gnr)
++ v(xdut.gps) v(xdut.gns) v(xdut.gpr) v(xdut.gnr) v(xdut.ps) v(xdut.psb)
 tran 10p 2000n 0 20p
 
 meas tran vsup avg v(vdd) from=50n to=90n
@@ -119,6 +119,20 @@ if overlap_reference_fall_ps > overlap_ps
   let overlap_ps = overlap_reference_fall_ps
 end
 
+* break at the change of SEL
+* SEL rises while the sensor is driven from VDD. The parking TG of the sensor may conduct only
+* after its rail PMOS is off: its PMOS from PSB below the replica level, its NMOS from PS one
+* threshold above SUM.
+let park_n_level = half + vtn
+meas tran rail_off when v(xdut.gps)=$&pmos_on rise=1 td=990n
+meas tran park_p_on when v(xdut.psb)=$&pmos_on fall=1 td=990n
+meas tran park_n_on when v(xdut.ps)=$&park_n_level rise=1 td=990n
+let park_on = park_p_on
+if park_n_on < park_on
+  let park_on = park_n_on
+end
+let select_break_ns = (park_on - rail_off)*1e9
+
 * parked pin against SUM
 meas tran park_r avg v(drvr) from=960n to=990n
 meas tran park_rsum avg v(sum) from=960n to=990n
@@ -143,6 +157,7 @@ echo "overlap_sensor_fall_ps = $&overlap_sensor_fall_ps"
 echo "overlap_reference_rise_ps = $&overlap_reference_rise_ps"
 echo "overlap_reference_fall_ps = $&overlap_reference_fall_ps"
 echo "overlap_ps = $&overlap_ps"
+echo "select_break_ns = $&select_break_ns"
 echo "park_mv = $&park_mv"
 .endc
 .end

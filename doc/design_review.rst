@@ -229,3 +229,23 @@ The revised section on fixed time by family was then read against the specificat
      - minor
      - The early trip is credited with nothing. Its window is measured at every corner.
      - proteretic_window row at every corner; comp_delay at every corner
+
+Found in the loop after the reviews
+-----------------------------------
+
+This case was found by running the loop with SEL stepped at eight phases, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - SEL late in a sensor half period tied the deselected pin's rail to SUM at ss_cold, and the counter flagged a short period.
+     - serious
+     - Interlocked parking with slow gate ramps.
+     - sel_step_interval and select_break rows at every corner

@@ -13,7 +13,15 @@ VDD_RAIL = (38.3, 39.1)  # clear of the rail PMOS's top gate bar
 DTOP = 47.1  # select PMOS diffusion tops
 DBOT = 56.3  # select NMOS diffusion bottoms
 TOP_RAIL = (60.1, 60.9)
+LBOT = 61.5  # logic NMOS diffusion bottoms
+LTOP = 73.5  # logic PMOS diffusion tops
+LOGIC_WELL = 67.7  # lower edge of the logic's well
+LOGIC_RAIL = (74.0, 74.8)
 EDGE = 35.5
+# Met3 drops from the logic to the channel tracks, ordered so that neighbours land two tracks apart
+# and their via pads clear each other.
+DROP = {"ER": 31.2, "PRB": 31.9, "PR": 32.6, "ERB": 33.3}
+SUPPLY_X = 34.0  # logic supply down to the channel's VDD rail
 
 
 def track_y(index):
@@ -24,11 +32,19 @@ def select_y(index):
     return DTOP + 1.2 + 0.7 * index
 
 
+def logic_y(net):
+    return LBOT + 2.1 + 0.7 * LEVEL[net]
+
+
 # channel tracks, from the NMOS bars up
-GN, SS, SR, HB, LB, POLB, SSB, SRB, GP = range(9)
+GN, ENABLE, PARK, HB, LB, POLB, ENABLE_B, PARK_B, GP = range(9)
 
 # select tracks
-D_EN, D_SEL, D_ENB, D_SELB, D_SELD, D_SS, D_SR, D_SSB, D_SRB, D_POL = range(10)
+D_EN, D_SEL, D_ENB, D_SELB, D_SELD, D_SS, D_SR, D_POL = range(8)
+
+# logic tracks, from the NMOS bars up, by the reference side's nets; nets that share one do not overlap
+LEVEL = {"SRB": 0, "RMIR": 0, "KR": 0, "KRB": 1, "GNR": 1, "GPR": 2, "GPRB": 3,
+         "PR": 4, "ER": 5, "ERB": 6, "PRB": 7, "SSB": 8}
 
 
 class Part(Block):
@@ -200,6 +216,7 @@ def channel(part):
     via2(part, gp_x, track_y(GP))
     hline(part, track_y(GP), 8.0, gp_x)
     gate(part, high["bars"][0], 8.0, track_y(GP))
+    pin["gp"] = (gp_x, y)
     pin["sel"] = [(22.9, hc4["bars"][0]), (centre(hc2["bars"][0]), hc2["bars"][0])]
 
     # low-side final stage
@@ -218,6 +235,7 @@ def channel(part):
     track_strap(part, lc3["stripes"][1::2] + [gn_x], 12.2)
     via2(part, gn_x, 12.2)
     vline(part, M3, gn_x, 12.2, 26.0, 0.5)
+    pin["gn"] = (gn_x, 26.0)
     via2(part, gn_x, track_y(GN))
     hline(part, track_y(GN), 4.0, gn_x)
     gate(part, low["bars"][0], 4.0, track_y(GN))
@@ -260,9 +278,168 @@ def channel(part):
     return pin
 
 
+# INTERLOCK
+def logic(part, pin):
+    """The reference channel's interlock above the top ground rail, with its enables and parking
+    gates carried down the block edge; the sensor's is its mirror image. Returns the inner end
+    of the SRB track."""
+    p, n = "pfet_01v8", "nfet_01v8"
+
+    def nmos(x, w, l=0.15):
+        return mos(part, x, LBOT, n, w, l, gate="top")
+
+    def pmos(x, w, l=0.15):
+        return mos(part, x, LTOP - w, p, w, l, gate="bottom")
+
+    def ground(device, index):
+        rail(part, device["stripes"], [index], (TOP_RAIL[1], LBOT))
+
+    def supply(device, index):
+        rail(part, device["stripes"], [index], (LTOP, LOGIC_RAIL[0]))
+
+    def gates(x, net, *devices):
+        ys = [middle(device["bars"][0]) for device in devices] + [logic_y(net)]
+        vline(part, M1, x, min(ys), max(ys), 0.23)
+        via1(part, x, logic_y(net))
+
+    def drains(x, net, *devices):
+        ys = [middle(device["diff"]) for device in devices] + [logic_y(net)]
+        for device in devices:
+            stack(part, x, middle(device["diff"]))
+        vline(part, M3, x, min(ys), max(ys), 0.5)
+        via2(part, x, logic_y(net))
+
+    def jumper(device, x0, x1):
+        part.box(M1, x0 - 0.115, device["diff"][1], x1 + 0.115, device["diff"][3])
+
+    def track(net, x0, x1):
+        hline(part, logic_y(net), x0, x1)
+
+    # rail enable ER = SR & !PR and its inverter
+    en1, ep1 = nmos(6.2, 1), pmos(6.2, 2)
+    en2, ep2 = nmos(7.4, 1), pmos(7.4, 2)
+    ebn, ebp = nmos(8.6, 1), pmos(8.6, 2)
+    for device in (en1, en2, ebn):
+        ground(device, 0)
+    supply(ep1, 0)
+    supply(ebp, 0)
+    jumper(ep1, ep1["stripes"][1], ep2["stripes"][0])
+    gates(6.6, "SRB", en1, ep1)
+    gates(7.8, "PR", en2, ep2)
+    gates(9.0, "ER", ebn, ebp)
+    drains(en1["stripes"][1], "ER", en1)
+    drains(en2["stripes"][1], "ER", en2, ep2)
+    drains(ebn["stripes"][1], "ERB", ebn, ebp)
+
+    # parking gates, capacitors at the block edge
+    pdn, pup = nmos(10.0, 0.42), pmos(10.0, 0.42, 4)
+    mdn, mup = nmos(11.6, 0.42, 1), pmos(15.1, 0.42, 4)
+    bdn, bup = nmos(13.6, 0.42, 1.6), pmos(20.2, 0.84)
+    cps, cpb = nmos(29.2, 5, 5), pmos(29.2, 5, 5)
+    for device in (pdn, bdn):
+        ground(device, 1)
+    ground(mdn, 0)
+    for device in (pup, mup, bup):
+        supply(device, 1)
+    for index in (0, 1):
+        ground(cps, index)
+        supply(cpb, index)
+    gates(10.4, "KRB", pdn, pup)
+    drains(pdn["stripes"][0], "PR", pdn, pup)
+    gates(16.5, "KRB", mup)
+    drains(mup["stripes"][0], "RMIR", mup)
+    x, bar = mdn["stripes"][1], mdn["bars"][0]
+    part.box(M1, x - 0.115, mdn["diff"][3] - 0.1, x + 0.115, bar[3])  # mirror diode
+    part.box(M1, bar[2] - 0.1, bar[1], x + 0.115, bar[3])
+    gates(centre(bar), "RMIR", mdn)
+    gates(centre(bdn["bars"][0]), "RMIR", bdn)
+    drains(bdn["stripes"][0], "PRB", bdn)
+    gates(20.6, "KR", bup)
+    drains(bup["stripes"][0], "PRB", bup)
+    gates(DROP["PR"], "PR", cps)
+    gates(DROP["PRB"], "PRB", cpb)
+
+    # parking request KR = SS & GPR off & GNR off, GPR sensed first
+    kbn, kbp = nmos(21.2, 0.42), pmos(21.2, 0.84)
+    gn, gp = nmos(22.4, 1), pmos(22.4, 0.42, 1)
+    kn1, kp1 = nmos(24.4, 0.42), pmos(24.4, 0.84)
+    kn2, kp2 = nmos(25.6, 0.42), pmos(25.6, 0.84)
+    kn3, kp3 = nmos(26.8, 1), pmos(26.8, 0.84)
+    for device in (kbn, gn, kn1, kn3):
+        ground(device, 0)
+    ground(kn2, 1)
+    for device in (kbp, gp, kp1):
+        supply(device, 0)
+    jumper(kn1, kn1["stripes"][1], kn2["stripes"][0])
+    jumper(kp1, kp1["stripes"][1], kp2["stripes"][0])
+    jumper(kp2, kp2["stripes"][1], kp3["stripes"][0])
+    gates(21.6, "KR", kbn, kbp)
+    drains(kbn["stripes"][1], "KRB", kbn, kbp)
+    gates(22.8, "GPR", gn, gp)
+    drains(gn["stripes"][1], "GPRB", gn)
+    drains(gp["stripes"][1], "GPRB", gp)
+    gates(24.8, "SSB", kn1, kp1)
+    drains(kn1["stripes"][1], "KR", kn1)
+    gates(26.0, "GPRB", kn2, kp2)
+    gates(27.2, "GNR", kn3, kp3)
+    drains(kn3["stripes"][1], "KR", kn3, kp3)
+
+    # One implant sheet for each row, because the gaps between the devices' own would be too narrow.
+    part.box(NSDM, en1["diff"][0] - 0.125, LBOT - 0.125, cps["diff"][2] + 0.125, cps["diff"][3] + 0.125)
+    part.box(PSDM, ep1["diff"][0] - 0.125, cpb["diff"][1] - 0.125, cpb["diff"][2] + 0.125, LTOP + 0.125)
+
+    # rail gates up from their drivers' met3
+    gp_x, y = pin["gp"]
+    vline(part, M3, gp_x, y, logic_y("GPR"), 0.3)
+    via2(part, gp_x, logic_y("GPR"))
+    gn_x, y = pin["gn"]
+    vline(part, M3, gn_x, y, logic_y("GNR"), 0.3)
+    via2(part, gn_x, logic_y("GNR"))
+
+    inner = 5.0
+    track("SRB", inner, 6.6)
+    track("SSB", 0.4, 24.8)
+    track("RMIR", centre(bar), mup["stripes"][0])
+    track("KR", 20.6, kn3["stripes"][1])
+    track("KRB", 10.4, kbn["stripes"][1])
+    track("GPR", 22.8, gp_x)
+    track("GPRB", gn["stripes"][1], 26.0)
+    track("GNR", 27.2, gn_x)
+    track("PR", 7.8, DROP["PR"])
+    track("ER", en1["stripes"][1], DROP["ER"])
+    track("ERB", ebn["stripes"][1], DROP["ERB"])
+    track("PRB", bdn["stripes"][0], DROP["PRB"])
+
+    # enables and parking gates down to the channel
+    for net, index in (("ER", ENABLE), ("ERB", ENABLE_B), ("PR", PARK), ("PRB", PARK_B)):
+        x = DROP[net]
+        via2(part, x, track_y(index))
+        vline(part, M3, x, track_y(index), logic_y(net), 0.3)
+        via2(part, x, logic_y(net))
+    x, bar = pin["park_n"]
+    gate(part, bar, x, track_y(PARK))
+    hline(part, track_y(PARK), x, DROP["PR"])
+    x, bar = pin["park_p"]
+    gate(part, bar, x, track_y(PARK_B))
+    hline(part, track_y(PARK_B), x, DROP["PRB"])
+    for x, bar in pin["sel"]:
+        gate(part, bar, x, track_y(ENABLE))
+    hline(part, track_y(ENABLE), pin["sel"][0][0], DROP["ER"])
+    for x, bar in pin["selb"]:
+        gate(part, bar, x, track_y(ENABLE_B))
+    hline(part, track_y(ENABLE_B), pin["selb"][0][0], DROP["ERB"])
+
+    # supply joined to the channel's rail at the edge
+    stack(part, SUPPLY_X, sum(VDD_RAIL) / 2)
+    stack(part, SUPPLY_X, sum(LOGIC_RAIL) / 2)
+    vline(part, M3, SUPPLY_X, sum(VDD_RAIL) / 2, sum(LOGIC_RAIL) / 2, 0.3)
+    return inner
+
+
 # SELECT DECODE
 def decode(block):
-    """Static select logic above the channels: ENB, SELB, SELD, SS, SSB, SR, SRB and POLB."""
+    """Static select logic above the channels: ENB, SELB, SELD, SS, SSB, SR, SRB and POLB.
+    Returns the met3 drops of SSB and SRB."""
     p, n = "pfet_01v8", "nfet_01v8"
 
     def column(x, wp, wn, nf=1, supply=True, device=n):
@@ -305,9 +482,9 @@ def decode(block):
     sel_gate, selb = inverter(-6.4, 0.84, 0.42, D_SEL, D_SELB)
     selb_gate, seld = inverter(-4.8, 0.84, 0.42, D_SELB, D_SELD)
     ss_enb, ss_seld, ss = nand(-3.2, D_ENB, D_SELD, D_SS)
-    ss_gate, ssb = inverter(0.0, 0.84, 0.42, D_SS, D_SSB)
+    ss_gate, ssb = inverter(0.0, 0.84, 0.42, D_SS, None)
     sr_enb, sr_selb, sr = nand(1.6, D_ENB, D_SELB, D_SR)
-    sr_gate, srb = inverter(4.8, 0.84, 0.42, D_SR, D_SRB)
+    sr_gate, srb = inverter(4.8, 0.84, 0.42, D_SR, None)
 
     # POLB is the one fast net here. Its inverter sits clear of the DRVR sheet so that its output
     # drops straight to the channel track. Drops at both ends put 43 fF on it instead of 25 fF.
@@ -321,20 +498,13 @@ def decode(block):
     hline(block, select_y(D_ENB), enb, sr_enb)
     hline(block, select_y(D_SELB), selb, sr_selb)
     hline(block, select_y(D_SELD), seld, ss_seld)
-    hline(block, select_y(D_SS), -33.1, ss_gate)
-    hline(block, select_y(D_SR), sr, 33.1)
-    hline(block, select_y(D_SSB), -34.0, ssb)
-    hline(block, select_y(D_SRB), srb, 34.0)
+    hline(block, select_y(D_SS), ss, ss_gate)
+    hline(block, select_y(D_SR), sr, sr_gate)
     hline(block, select_y(D_POL), pol_gate, EDGE - 0.16)
     port(block, M2, "EN", -EDGE, select_y(D_EN) - 0.16, -EDGE + 1.0, select_y(D_EN) + 0.16)
     port(block, M2, "SEL", -EDGE, select_y(D_SEL) - 0.16, -EDGE + 1.0, select_y(D_SEL) + 0.16)
     port(block, M2, "POL", EDGE - 1.0, select_y(D_POL) - 0.16, EDGE, select_y(D_POL) + 0.16)
-
-    # drops to the channel tracks at both ends
-    for x, upper, lower in ((-33.1, D_SS, SS), (-34.0, D_SSB, SSB), (33.1, D_SR, SR), (34.0, D_SRB, SRB)):
-        via2(block, x, select_y(upper))
-        vline(block, M3, x, track_y(lower), select_y(upper), 0.5)
-        via2(block, x, track_y(lower))
+    return ssb, srb
 
 
 # BLOCK
@@ -342,8 +512,11 @@ def switches():
     block = Block("switches")
     part = Part(block, "switches_channel")
     pin = channel(part)
-    block.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
-    block.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+    half = Part(block, "switches_logic")
+    inner = logic(half, pin)
+    for cell in (part.cell, half.cell):
+        block.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+        block.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
 
     # SUM on the axis
     block.box(M3, -0.6, 0.0, 0.6, PBOT + 8.0)
@@ -354,23 +527,24 @@ def switches():
         via2(block, 0.0, y)
     port(block, M3, "SUM", -0.6, 0.0, 0.6, 1.0)
 
-    # select lines to the gates; the sensor channel (left) uses SS, the reference channel SR
-    for side, own, own_b, other, other_b in ((-1, SS, SSB, SR, SRB), (1, SR, SRB, SS, SSB)):
-        x, bar = pin["park_n"]
-        gate(block, bar, side * x, track_y(other))
-        x, bar = pin["park_p"]
-        gate(block, bar, side * x, track_y(other_b))
-        for x, bar in pin["sel"]:
-            gate(block, bar, side * x, track_y(own))
-        for x, bar in pin["selb"]:
-            gate(block, bar, side * x, track_y(own_b))
-    hline(block, track_y(SS), -33.1, pin["park_n"][0])
-    hline(block, track_y(SSB), -34.0, pin["park_p"][0])
-    hline(block, track_y(SR), -pin["park_n"][0], 33.1)
-    hline(block, track_y(SRB), -pin["park_p"][0], 34.0)
     hline(block, track_y(POLB), -pin["polb"], pin["polb"])
 
-    decode(block)
+    ssb, srb = decode(block)
+
+    # SSB and SRB up to the interlock. Each feeds one net of either side, so SRB crosses to the
+    # sensor side on the KRB level, which is free near the axis.
+    crossing = -2.5
+    vline(block, M3, ssb, DBOT + 0.21, logic_y("SSB"), 0.5)
+    via2(block, ssb, logic_y("SSB"))
+    via2(block, ssb, logic_y("SRB"))
+    hline(block, logic_y("SRB"), -inner, ssb)
+    vline(block, M3, srb, DBOT + 0.21, logic_y("KRB"), 0.5)
+    via2(block, srb, logic_y("SRB"))
+    via2(block, srb, logic_y("KRB"))
+    hline(block, logic_y("KRB"), crossing, srb)
+    via2(block, crossing, logic_y("KRB"))
+    vline(block, M3, crossing, logic_y("KRB"), logic_y("SSB"), 0.5)
+    via2(block, crossing, logic_y("SSB"))
 
     # rails, taps and well
     block.box(M1, -EDGE, VSS_RAIL[0], EDGE, VSS_RAIL[1])
@@ -380,6 +554,9 @@ def switches():
     block.box(M1, -EDGE, VDD_RAIL[0], EDGE, VDD_RAIL[1])
     tap(block, -EDGE + 0.2, 38.5, EDGE - 0.2, 38.91, "n")
     block.box(NWELL, -EDGE, PBOT - 1.5, EDGE, DTOP + 0.2)
+    block.box(M1, -EDGE, LOGIC_RAIL[0], EDGE, LOGIC_RAIL[1])
+    tap(block, -EDGE + 0.2, LOGIC_RAIL[0] + 0.2, EDGE - 0.2, LOGIC_RAIL[0] + 0.61, "n")
+    block.box(NWELL, -EDGE, LOGIC_WELL, EDGE, LOGIC_RAIL[1] + 0.2)
 
     # A second well tap under the channel PMOS keeps every p-diffusion within 15 um of one. It
     # stays on li, under the gate stubs, and reaches VDD at both ends.
@@ -401,8 +578,8 @@ def switches():
     port(block, M3, "DRVR", x0, y0, x1, y1)
     port(block, M3, "DRVS", -x1, y0, -x0, y1)
 
-    # rail gates, probed by the testbench
-    for name, track in (("GPR", GP), ("GNR", GN)):
+    # rail and parking gates, probed by the testbench
+    for name, track in (("GPR", GP), ("GNR", GN), ("PR", PARK), ("PRB", PARK_B)):
         block.label(M2, name, 12.0, track_y(track))
         block.label(M2, name.replace("R", "S"), -12.0, track_y(track))
     return block

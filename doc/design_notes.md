@@ -26,6 +26,11 @@ Each note is a design failure met while building the blocks, with its cause and 
 - **Dead time in the delay (third cut).** Once the switch_ron testbench timed each rail gate against its threshold (a replica of one finger at 0.1 uA a square), the second-cut drivers showed a dead time of 51 / 67 / 40 ps on the rising edge at tt / ss_cold / ff_hot, and that dead time counts in full in the loop delay. The drivers now make before they break by 75 to 107 ps on every edge, which costs 0.08 to 0.32 pC of rail-to-rail charge per edge and leaves the resistor current whole, because the pin passes VCM. The delay from POL to the current reversal fell from 0.537 / 0.665 / 0.464 ns to 0.413 / 0.531 / 0.346 ns (extracted layout, capacitance only). Every driver NMOS is now lvt, so that one LVTN sheet covers them.
 - **Larger turn-on devices were slower.** Doubling the turn-on devices for the make-before-break gave 521 ps against 531 ps with the predrivers slower, because their load landed on POLB, the bottleneck. Smaller predrivers and a rebalanced taper did better, and a bounded search of about 120 runs at tt and ss_cold was flat between 405 and 430 ps at tt.
 - **Rail NMOS widened.** It went from 48 to 56 um, five fingers at l = 0.18, for margin against contact resistance (below). The drivers were resized with it, so it costs no delay. The parked channel's leakage at ff_hot rises from 158 to 184 pA and the parking error stays at or under 0.02 mV.
+- **Short period at a change of SEL.** A conversion ended with error_short at ss_cold and ss_cold_low_rc when SEL rose late in a sensor half period. The deselected channel's parking TG closed about 2 ns after SEL, while its rail gate, released only by a 2 um holder behind the slow select decode, stayed on until 3.5 to 4 ns, so the pin tied its rail to SUM. SUM fell by about 0.6 V within 4 ns, VO followed it through the integrating capacitor across the window, and two OSC rising edges came 1.80 clocks apart at ss_cold (phase 7/8) and 4.07 clocks at ss_cold_low_rc (phase 6/8) against the counter's 8 (sel_step, extracted, commit fd0a1b4). The conversion testbench changes SEL at one time a corner and drops its settling periods, so it never showed this. Two fixes were tried on the switches' schematic with the other blocks extracted:
+  1. An interlock alone, with the parking request waiting until both rail gates are sensed off and the rail enable waiting until the parking TG is open. The overlap was gone, but the TG then dumped the pin's 2 pF from the rail into SUM within a few ns (0.5 mA peak into SUM held by a 10 Ohm source, a scratch deck of the switches alone at ss_cold). At ss_cold_low_rc the comparator still flipped 7 ns after SEL and back 26 ns later, and the shortest interval was 15.8 clocks at phase 5/8, a disturbance that a faster corner could push under 8.
+  2. A weak parking TG instead of slow gates. Any static TG weak enough at a rail (27 to 38 uA at 0 V) was 77 kOhm at tt and 205 kOhm at ss_cold at mid-supply (DC sweep, schematic), too weak to hold the parked pin on SUM through the reversals, which is what the parking is for (design review, R4). Not kept.
+
+  The kept fix is the interlock with slew-limited parking gates. PS rises on a long PMOS into a 5 x 5 um MOS capacitor and PSB falls on a mirrored copy of that current, in about 100 ns, so the TG follows its gate and the pin leaves its rail at 30 to 40 uA. Both open at full speed. The SUM current at the change stays within 55 uA apart from the 0.1 pF step of the newly driven pin (the same scratch deck, schematic), every case of sel_step reads one reference period, 50.5 to 75.3 clocks over the five corners and eight phases, and the parking TG starts to conduct 29 / 67 / 44 ns after the rail PMOS is off at ff_hot / ss_cold / tt (switch_ron, both extracted, on the drawn interlock). The block grew from 71.0 x 60.9 to 71.0 x 75.0 um. Its wiring on GPS and GNS grew by about 6 fF each and the POL delay moved by 1 to 3 ps.
 
 ## Comparator
 

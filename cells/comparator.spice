@@ -30,8 +30,8 @@ XPB1 bias_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * HIGH PREAMP
 * Differential-difference stage comparing VO - g (SUM - VCM) with VH. g is a count
 * ratio of identical units at one current density, 2.5 uA and about 0.16 V of overdrive
-* each, so neither pair is in weak inversion. Against the count of 3, comp_weight reads
-* 2.87 here and 3.28 on the VL preamp at tt, and the counts are set from that bench.
+* each, so neither pair is in weak inversion. Against the count of 3 here and 3.5 on the
+* VL preamp, comp_weight reads 2.88 and 3.25 at tt, and the counts are set from that bench.
 * VO pair, two units a side
 XNH1a high_a VO high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH1b high_a VO high_tail_o VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -112,27 +112,31 @@ XPH10 high_d high_z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XNH14 high_d high_z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOW PREAMP
-* Mirror image of the high preamp against VL, with pfet_01v8_lvt units of 2.5 uA and
-* each pair's n-well on its own common source.
-* VO pair, two units a side
-XPL1a low_a VO low_tail_o low_tail_o sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPL1b low_a VO low_tail_o low_tail_o sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPL2a low_b VL low_tail_o low_tail_o sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPL2b low_b VL low_tail_o low_tail_o sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* SUM pair, six units a side, which leave their tail 0.3 V at ss_cold
+* Mirror image of the high preamp against VL, with pfet_01v8_lvt units of 2.5 uA. The SUM
+* and clamp pairs have their n-wells on their own common sources.
+* VO pair, two units a side. Its wells are on VDD: the body effect lifts its common source by
+* about 0.2 V, which keeps the pair saturated over the diode loads when VL is lowest. With the
+* wells on the tail it fell into triode at ff, 1.71 V, 70 C and g rose from 3.4 to 4.4.
+XPL1a low_a VO low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPL1b low_a VO low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPL2a low_b VL low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPL2b low_b VL low_tail_o VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SUM pair, seven units a side, which leave their tail 0.3 V at ss_cold
 XPL3a low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL3b low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL3c low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL3d low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL3e low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL3f low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPL3g low_a VCM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4a low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4b low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4c low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4d low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4e low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL4f low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* tails, four and twelve units
+XPL4g low_b SUM low_tail_s low_tail_s sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* tails, four and fourteen units
 XPL5a low_tail_o bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL5b low_tail_o bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL5c low_tail_o bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -149,6 +153,8 @@ XPL6i low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48
 XPL6j low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL6k low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPL6l low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPL6m low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPL6n low_tail_s bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * clamp pair on VO alone, feeding low_b above VCM and VSS below it
 XPC1a VSS VO low_tail_c low_tail_c sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPC1b VSS VO low_tail_c low_tail_c sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

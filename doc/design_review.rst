@@ -233,7 +233,7 @@ The revised section on fixed time by family was then read against the specificat
 Found in the loop after the reviews
 -----------------------------------
 
-This case was found by running the loop with SEL stepped at eight phases, not by a review.
+These cases were found by running the loop, not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +249,8 @@ This case was found by running the loop with SEL stepped at eight phases, not by
      - serious
      - Interlocked parking with slow gate ramps.
      - sel_step_interval and select_break rows at every corner
+   * - L2
+     - Fast, hot, 1.71 V, high R and C: the VL preamp's VO pair left saturation and the 20 kOhm ratio read -1.8 %.
+     - serious
+     - VO wells on VDD, seven SUM units.
+     - ratio rows at ff_hot_low_supply_high_rc

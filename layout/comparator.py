@@ -5,17 +5,26 @@ from rules import (
 
 
 ROW_GAP = 0.8  # diffusion to diffusion along a row
-WELL_BREAK = 1.6  # added to ROW_GAP between well islands for the 1.27 um well spacing
 TAP_SIZE = (0.5, 0.8)
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 TRACK_START = 0.9  # first track from a row's edge
 TRACK_END = 0.9  # last track to the next row's edge, clear of its gate bars
 
-# pair units from the left, the same order in the tail row under them
-PAIR_ORDER = "EFDCDCBACD" + "DCABCDCDFE"
+# The VL pair row is packed tighter than the others, with its wells at their least spacing,
+# because each um that it grows lengthens the VO and VCM tracks under it, at about 0.1 fF of
+# coupling between them an um.
+ISLAND_GAP = 0.75  # 0.39 um between the units' LVTN, against the 0.38 um rule
+WELL_BREAK = 1.32  # added to ISLAND_GAP between well islands for the 1.27 um well spacing
+
+# pair units from the left, the same order in the high tail row under them
+HIGH_ORDER = "EFDCDCBACD" + "DCABCDCDFE"
 HIGH_UNITS = {"A": "XNH1", "B": "XNH2", "C": "XNH3", "D": "XNH4", "E": "XNC1", "F": "XNC2"}
 HIGH_TAILS = {"A": "XNH5", "B": "XNH5", "C": "XNH6", "D": "XNH6", "E": "XNC3", "F": "XNC3"}
+
+# Seven SUM units a side cannot share one centre on a single pitch. The seventh pair stands at
+# the middle, which leaves the centres of C and D 0.24 um apart.
+LOW_ORDER = "EFDCDCBACDC" + "DDCABCDCDFE"
 LOW_UNITS = {"A": "XPL1", "B": "XPL2", "C": "XPL3", "D": "XPL4", "E": "XPC1", "F": "XPC2"}
 
 
@@ -30,11 +39,11 @@ def units(pattern, names):
     return order
 
 
-high_pairs = units(PAIR_ORDER, HIGH_UNITS)
-high_tails = units(PAIR_ORDER, HIGH_TAILS)
-low_pairs = units(PAIR_ORDER, LOW_UNITS)
-low_tails = (["XPC3a", "XPC3b"] + ["XPL6" + s for s in "abcdef"] + ["XPL5a", "XPL5b", "tap", "XPL5c", "XPL5d"]
-             + ["XPL6" + s for s in "ghijkl"] + ["XPC3c", "XPC3d"])
+high_pairs = units(HIGH_ORDER, HIGH_UNITS)
+high_tails = units(HIGH_ORDER, HIGH_TAILS)
+low_pairs = units(LOW_ORDER, LOW_UNITS)
+low_tails = (["XPC3a", "XPC3b"] + ["XPL6" + s for s in "abcdefg"] + ["XPL5a", "XPL5b", "tap", "XPL5c", "XPL5d"]
+             + ["XPL6" + s for s in "hijklmn"] + ["XPC3c", "XPC3d"])
 
 # The restoring chains are drawn like standard cells. Each stage's NMOS and PMOS share one
 # poly strip across a narrow gap and the nodes between stages stay on local interconnect,
@@ -120,14 +129,15 @@ ROWS = [
     ("nfet", "VSS", "top", LOGIC_NETS, [c if c == "tap" else c[0] for x, c in LOGIC]),
     ("pfet", "VDD", "bottom", LOGIC_NETS, [c if c == "tap" else c[1] for x, c in LOGIC]),
     ("pfet", None, "bottom", {"low_a", "low_b", "VSS"}, ["tap"] + low_pairs[:2] + ["|", "tap"] + low_pairs[2:6]
-     + ["|", "tap"] + low_pairs[6:8] + ["|", "tap"] + low_pairs[8:12] + ["tap", "|", "tap"] + low_pairs[12:14]
-     + ["|", "tap"] + low_pairs[14:18] + ["|"] + low_pairs[18:] + ["tap"]),
+     + ["|", "tap"] + low_pairs[6:8] + ["|", "tap"] + low_pairs[8:14] + ["tap", "|", "tap"] + low_pairs[14:16]
+     + ["|", "tap"] + low_pairs[16:20] + ["|"] + low_pairs[20:] + ["tap"]),
     ("pfet", "VDD", "top", set(), ["tap"] + low_tails + ["tap"]),
     ("pfet", "VDD", "bottom", {"bias_p"}, ["tap"] + ["XPB0" + s for s in "abcd"] + ["XPB1", "tap"]),
 ]
-# The high rows keep their drains clear of the high_a and high_b columns, and the low rows end
-# with the logic rows.
-ROW_SHIFT = [0.9, 0.9, 0.9, 0.0, 0.0, 30.7, 33.4, 71.2]
+# The high rows keep their drains clear of the high_a and high_b columns, and the VL pair row
+# ends with the logic rows. The tail row stops short of them so that its drain stubs stand clear
+# of the VO islands' tap stubs, which cross the tails channel to VDD.
+ROW_SHIFT = [0.9, 0.9, 0.9, 0.0, 0.0, 30.37, 27.38, 71.2]
 
 
 # SCHEMATIC SIZES
@@ -175,6 +185,7 @@ def place(block, parts, bases):
         gate_side = "above" if gate == "bottom" else "below"
         away_side = "below" if gate == "bottom" else "above"
         x = ROW_SHIFT[index]
+        gap = ROW_GAP if body else ISLAND_GAP
         start = x
         island = set()
         taps = []
@@ -182,7 +193,7 @@ def place(block, parts, bases):
             # well islands, each tap taking its island's body
             if name == "|":
                 if kind == "pfet" and x > start:
-                    block.box(NWELL, start - 0.4, y - 0.4, x - ROW_GAP + 0.4, top + 0.4)
+                    block.box(NWELL, start - 0.4, y - 0.4, x - gap + 0.4, top + 0.4)
                     x += WELL_BREAK
                 assert len(island) == 1 and (body is None or island == {body}), (index, island)
                 net = island.pop()
@@ -199,7 +210,7 @@ def place(block, parts, bases):
                 tap(block, x, ty, x + TAP_SIZE[0], ty + TAP_SIZE[1], "n" if kind == "pfet" else "p")
                 edge = ty + TAP_SIZE[1] if gate == "bottom" else ty
                 taps.append((x + TAP_SIZE[0] / 2, edge, away_channel, away_side, M1))
-                x += TAP_SIZE[0] + ROW_GAP
+                x += TAP_SIZE[0] + gap
                 continue
 
             # devices aligned on their gate side
@@ -224,7 +235,7 @@ def place(block, parts, bases):
             bar = device["bars"][0]
             terminals.append((part["g"], snap((bar[0] + bar[2]) / 2), (bar[1] + bar[3]) / 2, gate_channel,
                               gate_side, M1))
-            x = device["diff"][2] + ROW_GAP
+            x = device["diff"][2] + gap
     return terminals
 
 

@@ -139,13 +139,27 @@ Two things learnt from it will shape the next drawing. On the first placement, w
 
 ## Comparator layout, count-ratio drawing
 
-The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, the VH preamp's tails, its pair units, the NMOS and PMOS logic rows, the VL preamp's pair units, their tails and the PMOS bias. Each pair row faces the logic rows across one channel. The track of every net in each channel and the x of every met3 column are literal tables in the script. Only the straight stubs from a device terminal to its net's track are drawn by a loop. The restoring chains are drawn like standard cells, with each stage's NMOS and PMOS on one poly strip and the nodes between stages in local interconnect. DRC is clean in KLayout and Magic, LVS matches 168 devices, and comp_kick counts no flip at tt, ss_cold and ff_hot on the extracted netlist (comparator configuration).
+The kept drawing (91.6 x 72.0 um) places eight rows from the bottom: NMOS bias, the VH preamp's tails, its pair units, the NMOS and PMOS logic rows, the VL preamp's pair units, their tails and the PMOS bias. Each pair row faces the logic rows across one channel. The track of every net in each channel and the x of every met3 column are literal tables in the script. Only the straight stubs from a device terminal to its net's track are drawn by a loop. The restoring chains are drawn like standard cells, with each stage's NMOS and PMOS on one poly strip and the nodes between stages in local interconnect. DRC is clean in KLayout and Magic, LVS matches 172 devices (168 before the VL preamp change below), and comp_kick counts no flip at tt, ss_cold and ff_hot on the extracted netlist (comparator configuration).
 
 - **Chain nodes dominated the delay.** The first hand-wired version put the restoring chains' nodes on channel tracks, and the loop delay was 2.90 ns at tt (comp_delay, extracted). Removing the extracted capacitors one net group at a time gave 1.58 ns without the chain's middle nodes, 2.65 ns without high_out and low_out and 2.66 ns without prot_in and prot_out. Those inverters drive about 2 fF of gate, so each fF of wire there cost about 0.08 ns. The standard-cell chains carry 0.9 to 1.2 fF a node, and the loop delay is 1.97 / 3.39 / 1.18 ns at tt / ss_cold / ff_hot against 2.21 / 3.21 ns on the schematic with its estimated wire loads.
 - **Window lost when prot_in moved.** Moving prot_in away from prot_out to make room gave +0.0075 V at ss_cold (comp_thresholds, extracted). Their coupling helps keep the window inverted, so prot_in runs beside prot_out again, and the window is -0.038 V.
 - **Two stubs on one transmission gate.** Both sides of each selector gate are signal nets, and met3 stubs on one finger stood 0.44 um apart. The high_d and low_d sides reach the outermost track on met2.
 - **Columns left behind by a resize.** Lengthening the VH preamp's loads to l = 0.5 moved their drain stripes by 0.15 um, and the high_a and high_b met3 columns, written as literal x values, then merged two via2 cuts into one longer than 0.2 um (KLayout via2.1a_b). The two columns moved with the stripes. The columns of a device whose length changes must be moved with it.
 - **Spacing and latch-up slips.** A via landing sat 0.11 um from a facing gate bar, so the last track moved 0.1 um away from the row. A PMOS in the decision stage and one in the VL chain lay more than 15 um from a well tap, which a tap column and a tap over each chain PMOS fixed. A PMOS source stub started on its tap and left the device open in LVS.
+
+## VL preamp at low supply
+
+The 20 kOhm ratio read -1.80 % at ff, 1.71 V, 70 C with high R and C (ratio20k, all four drawn blocks extracted, commit fcdaa2f), against -1.12 % at the same corner at 1.89 V. The op-amp's wu is lower there (2.92e8 against 3.48e8 rad/s, model testbench), but most of the move came from the VL preamp. Its weight rose to 4.37 against 3.43 at 1.89 V (comp_weight), and the model's op-amp term went from -15.0 to -22.7 ns a period. At the VL trip the preamp's VO pair (PMOS, gate near VL, n-wells on its own tail) had its source only 0.15 V above its drain, which sits on the lvt diode loads at about 0.66 V. The pair was in triode and lost gm, so g rose. The drain-source voltage was 0.25 V at tt and 0.30 V at ss_cold_low_rc (a DC deck of the comparator's schematic near its VL trip). The margin falls with VL, which follows the supply, and with the PMOS threshold, which is lowest fast and hot.
+
+Each attempt below was run on the extracted netlist of the drawn comparator with its bulk terminals edited and, where named, a SUM unit pair and two tail units added, with the other three drawn blocks extracted. Figures are ratio20k at tt / ss_cold / ff_hot / ss_cold_low_rc / ff_hot_high_rc / ff_hot_low_supply_high_rc.
+
+1. **VO pair's wells on VDD.** The body effect lifts the pair's common source by about 0.2 V, and g of the VL preamp fell to 2.75 to 3.00 at every corner (comp_weight), 3.33 to 2.76 at tt, because the pair had been short of saturation there too. Ratio +0.54 / +0.76 / +0.38 / +1.74 / -0.41 / -0.47 %. The spread over the six corners fell from 3.2 to 2.2 %, but every corner moved positive and ss_cold_low_rc failed.
+2. **Wells on the SUM pair's tail, seven SUM units a side.** A smaller body bias, about 0.35 to 0.4 V, would have let the islands merge with the SUM pair's. Ratio +0.99 % at ss_cold_low_rc, -1.42 % at ff_hot_high_rc and -2.06 % at the low-supply corner (only those three run). The pair still compresses there.
+3. **Wells on VDD, seven SUM units a side (kept).** The seventh unit brings g of the VL preamp back to 3.25 at tt and 3.23 to 3.63 over the corners. Ratio -0.004 / +0.18 / -0.16 / +1.15 / -0.92 / -1.16 %, comp_kick counts no flip at any of the six corners, and the intercept reads -0.59 / +0.69 / -1.38 / +5.00 / -5.43 / -7.38 ns, smaller at each of the five old corners.
+
+The comparator was redrawn with the VL pair row in an order of its own (the seventh C and D at the middle) and its VO islands tied to VDD, in the same 91.6 x 72.0 um. The extracted coupling from VO to VCM grew by 0.06 fF and from SUM to VCM by 0.36 fF, and the drawn block reads ratio20k +0.02 / +0.17 / -0.16 / +1.14 / -0.91 / -1.15 % and the intercept -0.54 / +0.53 / -1.38 / +5.01 / -5.40 / -7.38 ns (single runs, all four drawn blocks extracted).
+
+- **Model intercept lost at three corners.** The model testbench's intercept through 20 and 50 kOhm less the loop's went from +0.83 / +0.28 / +0.49 / +0.59 / +0.50 ns to +1.15 / +0.08 / +1.03 / +0.24 / +1.26 ns at tt / ss_cold / ff_hot / ss_cold_low_rc / ff_hot_high_rc, and reads -0.45 ns at the low-supply corner, so the model_intercept row now misses at tt, ff_hot and ff_hot_high_rc. With its VO pair saturated the VL preamp trips faster in the loop. The reversal testbench reads the comparator's delay at the VL crossing 0.16 ns shorter at tt and 0.31 ns shorter at ff_hot_high_rc, while the model's comparator deck, whose fixed delay is a line through the 20 and 200 kOhm slopes with SUM held, reads it only 0.09 and 0.07 ns shorter. Not fixed. The row stands in the pending list.
 
 ## Comparator with gain from VO
 

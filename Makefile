@@ -78,9 +78,16 @@ record-faulty-sensor: venv layout
 record-half-step: venv layout
 	signoff sim records/half_step.toml ratio20k --corner tt --at step_max=1n --out $(OUT)/half_step
 
+# ff_hot_low_supply_high_rc is a corner of the configuration itself
+CROSSING_BENCHES := bias switch_ron comp_thresholds comp_kick stability ratio20k intercept
+
+# each of the three runs goes ahead when another misses a row, and the target fails if any did
 record-crossings: venv layout
-	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds comp_kick stability ratio20k --corner ss_cold --at vdd=1.89 --out $(OUT)/slow_cold_high_supply
-	signoff sim signoff/ohmmeter.toml bias switch_ron comp_thresholds comp_kick stability ratio20k --corner ff_hot --at vdd=1.71 --out $(OUT)/fast_hot_low_supply
+	@status=0; \
+	signoff sim -j $(JOBS) signoff/ohmmeter.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_low_rc --at vdd=1.89 --out $(OUT)/slow_cold_high_supply || status=1; \
+	signoff sim -j $(JOBS) signoff/ohmmeter.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.71 --out $(OUT)/fast_hot_low_supply || status=1; \
+	signoff sim $(RECORDS) sum_load --corner ff_hot_low_supply_nominal_rc --out $(OUT)/fast_hot_low_supply_nominal_rc || status=1; \
+	exit $$status
 
 record-comp-delay: venv layout
 	signoff sim signoff/ohmmeter.toml comp_delay --corner tt,ss_cold,ff_hot --out $(OUT)/comp_delay

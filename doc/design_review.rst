@@ -106,7 +106,7 @@ After the first circuit the Loop and Error budget sections of the plan were revi
      - The residual table assumed one beta. The kit's MIM corners move 1/beta between 1.42 and 1.53, and with 25 Ohm switches and 0.1 to 0.2 pF of extracted SUM wiring the intercept at ss_cold with low R and C reaches 3.05 to 3.15 ns.
      - serious
      - Not met at the crossings. The bias of the op-amp and comparator now follows the transistor corner (beta multiplier with a triode NMOS), which removed the poly part of the spread, but the MIM corner still moves wu by 11 %, and with d near 1 that leaves the two crossings about 12 ns apart once the comparator is drawn, +6.01 and -6.43 ns (whole CI run at commit 4ead7c8, design notes, seven attempts).
-     - intercept row at all five corners, with the op-amp, comparator, intcap and switches extracted
+     - intercept row at every corner, with the op-amp, comparator, intcap and switches extracted
    * - D4
      - A count ratio is not the gm ratio. With a shared well the VH preamp's pairs see different body effect, and a weak-inversion VO pair compresses at its trip input, which raises g at 20 kOhm but not at 100 kOhm.
      - minor
@@ -148,7 +148,7 @@ The drawn core was reviewed by reading its netlists, the design notes, the datas
      - The decision stage's early trip worked against the corner spread. Its inverted window was -0.039 V at ss_cold, where the loop delay is longest, and -0.80 V at ff_hot, where it is shortest.
      - serious
      - Not fixed. The lead of logic physics that was tried shrank the spread of the fixed delay only on the VL crossing. The count-ratio comparator keeps its decision stage and its early trip, credited with nothing.
-     - loop_delay_late and loop_delay_early rows on comp_delay at every corner (missed, pending); proteretic_window row; intercept row at five corners
+     - loop_delay_late and loop_delay_early rows on comp_delay at every corner (missed, pending); proteretic_window row; intercept row at every corner
    * - F4
      - The switches' rail-gate poly fingers were contacted at one end. Extracted with resistance, outside sign-off, they added about 0.19 ns at each edge at tt, about 0.8 ns of intercept a period, which no row saw.
      - serious
@@ -193,7 +193,7 @@ The revised section on fixed time by family was then read against the specificat
      - The logic family cannot be cut to 0.5 ns a crossing. The switch drivers alone take 0.41 / 0.53 / 0.35 ns from POL to the current reversal at tt / ss_cold / ff_hot, and at the crossings the logic delay moves 1.73 and 0.59 times its tt value while 1/wu moves 0.94 and 1.19 times, so a remainder of 0.5 ns a crossing still leaves about 1.4 ns a period.
      - serious
      - Cutting the logic alone was dropped. A lead of logic physics on VO was tried. Its VH lead took 2.12 times its tt share at ss_cold_low_rc, so no sizes put tt and both crossings closer than about 6 ns, and that comparator is not kept.
-     - loop_delay_late and loop_delay_early rows at every corner; switch_ron's POL delay to the reversal; intercept row at five corners
+     - loop_delay_late and loop_delay_early rows at every corner; switch_ron's POL delay to the reversal; intercept row at every corner
    * - G2
      - Gain from VO, a short delay and the comparator's current cannot all hold at once. A stage lags a ramp by A C/gm, and at A = 2 with 30 to 36 uS into 25 to 35 fF that is 1.4 to 2.3 ns a crossing.
      - serious
@@ -203,12 +203,12 @@ The revised section on fixed time by family was then read against the specificat
      - The 4.05 to 4.66 ns a period that the model missed was absorbed only by g near 3. With d sized for the logic alone the intercept would read about +4.4 ns at tt and +5.1 ns at ss_cold. Carrying the term in the model removes nothing from the loop.
      - serious
      - The term was found (F1). Quieting the VCM tap with 10 pF removes nothing from the loop and slows the tap's settling to about 450 ns, so it was not kept. The time is the comparator's real delay in the loop and is budgeted at its loop value, 2.4 to 4.3 ns a crossing. The VCM ride's own share, -1.15 to -1.29 ns a period, is absorbed in d at a cost of 0.03 and 0.14 ns at the two crossings.
-     - reversal testbench at every corner; model_intercept row; intercept row at five corners
+     - reversal testbench at every corner; model_intercept row; intercept row at every corner
    * - G4
      - The ratio budget gave the intercept about 1.55 ns while the residual table allowed 2.95 ns with 3 ns of 3 sigma on top, 1.80 % at low C with the rest of the budget. Mismatch also shifts the intercept's mean, and the 30 seeds ran only at tt and ss_cold.
      - serious
-     - Budget corrected in the plan. On the count-ratio comparator the intercept's mean shift plus 3 sigma over 30 seeds is 7.1 / 10.9 / 8.4 / 8.9 ns at tt / ss_cold and the two crossings against 2.0 ns, and 7 and 9 seeds at the two crossings read the 20 kOhm ratio beyond 1.5 % (worst +1.88 and -2.23 %), while every seed meets it at tt and ss_cold. Not fixed: the spread is that of g, whose rows are missed; it is open in the pending list.
-     - ``make record-intercept-mismatch`` at tt and ss_cold, ``make record-intercept-mismatch-crossings`` and ``make record-ratio-mismatch`` at commit eaad0ee (records)
+     - Budget corrected in the plan. On the present comparator the 20 kOhm ratio of signoff's fixed seeds reads beyond 1.5 % on seed 24 at ss_cold (-1.61 %), out of 16 at tt, 30 at ss_cold and 8 at each crossing, and the VL preamp's g has a long tail over mismatch that those seeds do not bound, and the intercept over mismatch was recorded only on the comparator before the VL preamp change. Not fixed: the spread is that of g, whose rows are missed; it is open in the pending list.
+     - ``make record-ratio-mismatch``, 8 seeds at its four corners with 16 at tt and 30 at ss_cold, on commit b52ee43; comp_weight in the whole CI run (records)
    * - G5
      - Drawing the comparator moved the intercept by +1.35 to +3.39 ns over the five corners, unseen by comp_delay. The 11 fF from VO to the VCM wiring alone took about 1.8 ns off.
      - serious
@@ -217,7 +217,7 @@ The revised section on fixed time by family was then read against the specificat
    * - G6
      - The blocks table summed to 393 uA rather than 425 uA, and with 236 uA measured for the rest a 450 uA chip leaves the comparator about 210 uA.
      - minor
-     - Table corrected in the plan. The comparator's current is left as drawn, 230.5 uA idle at tt (comp_thresholds, whole CI run at commit eaad0ee), and the chip draws 466 uA; the 450 uA target is open in the pending list.
+     - Table corrected in the plan. The comparator's current is left as drawn, 238.6 uA idle at tt (comp_thresholds, whole CI run at commit b52ee43), and the analog core draws 477 uA; the 450 uA target is open in the pending list.
      - supply row at tt; the datasheet's current by block
    * - G7
      - Without a clamp, at g near 2.2 a 100 mV SUM step steers about 48 % of a SUM pair at 0.2 V overdrive, more than a railed VO pair's full-scale current, so the new preamp would flip.

@@ -24,7 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 SPEC = pathlib.Path("build/signoff/ohmmeter/spec")
 WAVEFORM = pathlib.Path("build/records/waveform/spec/waveform/tt/loop_waveform.dat")
 IMAGES = pathlib.Path("doc/img")
-CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_high_rc"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_high_rc", "ff_hot_low_supply_high_rc"]
 RATIO_ROWS = {"ratio_20k": 20, "ratio_50k": 50, "conversion": 60, "ratio_200k": 200}
 
 

@@ -20,7 +20,7 @@ interval-ohmmeter is a resistance-to-digital front end in SKY130 for a wearable 
 
 The switches drive the selected resistor from VDD or VSS into SUM, which the op-amp holds at VCM = VDD/2. VO ramps between VL = VDD/4 and VH = 3VDD/4, so the period is 2RC: 0.4 us at 20 kOhm, 2 us at 100 kOhm and 4 us at 200 kOhm. The comparator output is the polarity (POL) itself. POL = 1 drives the resistor from VDD and ramps VO down.
 
-The comparator compares VO - g (SUM - VCM) with the window level in two differential-difference preamps, one for each crossing. The op-amp's input error during a ramp is proportional to the slope, so the g term trips the comparator early by a fixed time per crossing, which cancels the op-amp's finite bandwidth and the loop delay in the period. g is a ratio of unit counts (six SUM units against two VO units, 2.5 uA each), and a clamp pair on VO alone keeps a SUM kick at a reversal from flipping the new preamp back. A restoring chain follows each preamp, then a POL selector and the proteretic decision stage: a Schmitt trigger with the input fed forward through a summer, held by a Schmitt third stage, whose rising threshold lies below its falling one. The bias is a beta multiplier whose resistor is an NMOS in triode, so the op-amp's bandwidth follows the transistor corner as the loop delay does. The switch drivers make before they break, which the drive pin allows because it passes VCM.
+The comparator compares VO - g (SUM - VCM) with the window level in two differential-difference preamps, one for each crossing. The op-amp's input error during a ramp is proportional to the slope, so the g term trips the comparator early by a fixed time per crossing, which cancels the op-amp's finite bandwidth and the loop delay in the period. g is a ratio of unit counts (six SUM units against two VO units on the VH preamp and seven against two on the VL preamp, 2.5 uA each), and a clamp pair on VO alone keeps a SUM kick at a reversal from flipping the new preamp back. A restoring chain follows each preamp, then a POL selector and the proteretic decision stage: a Schmitt trigger with the input fed forward through a summer, held by a Schmitt third stage, whose rising threshold lies below its falling one. The bias is a beta multiplier whose resistor is an NMOS in triode, so the op-amp's bandwidth follows the transistor corner as the loop delay does. The switch drivers make before they break, which the drive pin allows because it passes VCM.
 
 The op-amp, the comparator, the integrating capacitor and the switches are drawn by short klayout.db scripts, one a block beside `layout/rules.py` (the kit's layers, rules and drawing steps), and are simulated from their extracted layouts. The bias and the ladder are schematics.
 
@@ -29,23 +29,23 @@ The counter (`rtl/counter.sv`) runs on a 32 MHz clock. It sequences EN and SEL, 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone at commit eaad0ee on 2026-12-24, with an empty HOME (exit 0, 1663 s at 8 cores; CI aims at 30 minutes). In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last two columns cross the passives against the transistors, corners the project keeps of its own.
+Every figure below comes from one whole `.ci/run` in a fresh clone at commit b52ee43 on 2026-12-25, with an empty HOME (exit 0, 9494 s at 8 cores, against the 30 minutes that CI aims at), unless its row says otherwise. Other simulations shared the machine for much of that run, which lengthened its wall time, and under that load the intercept testbench ran past signoff's 30 minutes at every corner, so signoff left the intercept row unmeasured (the row is in the pending list); the intercept figures come from `signoff sim -j 2 signoff/ohmmeter.toml intercept` at the six corners on the same commit, run after it. In the loop rows and in the model the op-amp, comparator, intcap and switches are simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. signoff labels the rows "schematic" because the bias and ladder are. Limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). The last three columns cross the passives against the transistors, the last of them at the low supply (ff, 1.71 V, 70 C, high R and C), corners the project keeps of its own.
 
-| row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
-|---|---|---|---|---|---|---|---|
-| ratio error, 20 kOhm | within 1.5 % | +0.01 % | +0.39 % | -0.31 % | +1.39 % | -1.12 % | met |
-| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.29 % | -0.31 % | met |
-| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.02 % | +0.11 % | -0.16 % | +0.20 % | met |
-| conversion, 60 kOhm | within 1.5 % | -0.03 % | +0.06 % | -0.11 % | +0.21 % | -0.22 % | met |
-| intercept | within 3 ns | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns | missed at the crossings, pending |
-| op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | met, extracted op-amp |
-| phase margin | at least 55 deg | 80.1 | 79.8 | 73.1 | 66.9 | 85.1 | met |
-| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | met |
-| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | met |
-| bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | met |
-| supply current, 20 kOhm | below 500 uA | 466 uA | | | | | met |
-| model against transistors, period at 50 kOhm | within 1 % | +0.22 % | +0.12 % | +0.29 % | +0.18 % | +0.21 % | met |
-| ratio noise of a 1 ms conversion, model (estimate) | below 0.02 % rms, stretch | 0.043 % | 0.040 % | 0.056 % | 0.037 % | 0.062 % | stretch, missed, pending |
+| row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | ff, 1.71 V, high R and C | status |
+|---|---|---|---|---|---|---|---|---|
+| ratio error, 20 kOhm | within 1.5 % | +0.02 % | +0.17 % | -0.16 % | +1.14 % | -0.91 % | -1.15 % | met |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.01 % | -0.11 % | +0.26 % | -0.26 % | -0.34 % | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | +0.00 % | +0.08 % | -0.13 % | +0.16 % | +0.20 % | met |
+| conversion, 60 kOhm | within 1.5 % | -0.02 % | +0.01 % | -0.08 % | +0.16 % | -0.18 % | -0.24 % | met |
+| intercept (`signoff sim`, see above) | within 3 ns | -0.54 ns | +0.53 ns | -1.38 ns | +5.01 ns | -5.40 ns | -7.38 ns | missed at the three crossings, pending |
+| op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | | met, extracted op-amp |
+| phase margin | at least 55 deg | 80.1 | 79.8 | 73.2 | 66.9 | 85.1 | 83.8 | met |
+| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.63 us | 1.05 us | 3.73 us | 1.53 us | 1.38 us | met |
+| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.96 us | 2.01 us | 4.91 us | 5.14 us | met |
+| bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | 0.055 us | met |
+| supply current of the analog core, 20 kOhm | below 500 uA | 477 uA | | | | | | met |
+| model against transistors, period at 50 kOhm | within 1 % | +0.23 % | +0.13 % | +0.32 % | +0.17 % | +0.23 % | +0.15 % | met |
+| ratio noise of a 1 ms conversion, model (estimate) | below 0.02 % rms, stretch | 0.040 % | 0.039 % | 0.045 % | 0.037 % | 0.049 % | 0.055 % | stretch, missed, pending |
 
 | logic row | limit | figure | status |
 |---|---|---|---|
@@ -57,30 +57,32 @@ Every figure below comes from one whole `.ci/run` in a fresh clone at commit eaa
 
 The three planted faults of the ohmmeter configuration (a bias start-up switch on the inverted enable, an op-amp bias unit wired to the comparator, a short-period check one clock short) each turn their row from met to failing, and the intcap configuration's layout fault fails its capacitance row.
 
-Project rows, all at the five corners of the same run:
+Project rows, all at the six corners of the same run:
 
-| project row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | status |
-|---|---|---|---|---|---|---|---|
-| decision-stage window | below -0.02 V | -0.273 V | -0.039 V | -0.801 V | -0.039 V | -0.801 V | met |
-| flips at a 100 mV SUM kick after a reversal | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| odd periods of the 20 kOhm conversion | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| loop modulus margin | at least 0.5 | 0.74 | 0.74 | 0.78 | 0.76 | 0.70 | met |
-| switch on-resistance, worst of the two rails | at most 25 Ohm | 18.0 | 20.6 | 16.5 | 20.6 | 16.5 | met |
-| model's intercept through 20 and 50 kOhm less the loop's | within 1 ns | +0.83 ns | +0.28 ns | +0.49 ns | +0.59 ns | +0.50 ns | met |
-| 20 kOhm period's excess over 2RC less the reversal testbench's parts | within 0.5 ns | +0.09 ns | -0.03 ns | -0.01 ns | +0.07 ns | -0.06 ns | met |
-| fixed delay of the later crossing, comp_delay | -1.25 to +0.25 ns | +1.84 ns | +3.05 ns | +1.16 ns | +3.05 ns | +1.16 ns | missed, pending |
-| fixed delay of the earlier crossing, comp_delay | -1.25 to +0.25 ns | +1.65 ns | +2.81 ns | +1.02 ns | +2.81 ns | +1.02 ns | missed, pending |
+| project row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | ff, 1.71 V, high R and C | status |
+|---|---|---|---|---|---|---|---|---|
+| decision-stage window | below -0.02 V | -0.271 V | -0.039 V | -0.769 V | -0.039 V | -0.769 V | -0.590 V | met |
+| flips at a 100 mV SUM kick after a reversal | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| odd periods of the 20 kOhm conversion | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| loop modulus margin | at least 0.5 | 0.74 | 0.74 | 0.78 | 0.76 | 0.70 | 0.73 | met |
+| switch on-resistance, worst of the two rails | at most 25 Ohm | 18.0 | 20.6 | 16.5 | 20.6 | 16.5 | 18.3 | met |
+| shortest OSC interval after SEL steps to the reference, worst of eight phases | at least 8 clocks | 63.7 | 75.3 | 51.8 | 59.0 | 66.3 | 70.7 | met |
+| rail PMOS off to parking TG on, at a change of SEL | at least 0 ns | 44.0 ns | 67.3 ns | 29.1 ns | 67.3 ns | 29.1 ns | 40.8 ns | met |
+| model's intercept through 20 and 50 kOhm less the loop's | within 1 ns | +1.15 ns | +0.08 ns | +1.03 ns | +0.24 ns | +1.26 ns | -0.45 ns | missed at tt, ff_hot and ff_hot with high R and C, pending |
+| 20 kOhm period's excess over 2RC less the reversal testbench's parts | within 0.5 ns | +0.16 ns | +0.15 ns | +0.04 ns | -0.09 ns | -0.08 ns | +0.01 ns | met |
+| fixed delay of the later crossing, comp_delay | -1.25 to +0.25 ns | +1.83 ns | +3.05 ns | +1.15 ns | +3.05 ns | +1.15 ns | +1.46 ns | missed, pending |
+| fixed delay of the earlier crossing, comp_delay | -1.25 to +0.25 ns | +1.55 ns | +2.68 ns | +1.00 ns | +2.68 ns | +1.00 ns | +1.17 ns | missed, pending |
 
-comp_delay simulates the comparator alone, so the crossed corners repeat its transistor corners. The sigma of g over 30 seeds is 0.21 / 0.35 on the VH preamp and 0.89 / 0.97 on the VL preamp at tt / ss_cold against 0.0233 (comp_weight in the same run), missed and pending; at ss_cold seed 2 never trips the VL preamp with SUM 10 mV below VCM, so signoff reports both weight rows as not measured. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
+comp_delay, comp_thresholds, comp_kick and switch_ron simulate a block alone, so the crossings of passives repeat their transistor corners. In comp_weight of the same run the VL preamp never trips with SUM 10 mV below VCM at ss_cold on seeds 4 and 10, and on seed 4 neither measure of the VH preamp is found either, so signoff reports both weight rows as not measured, missed and pending. Over the seeds that give a value, sigma of g is 0.12 / 0.15 on the VH preamp (30 and 29 seeds) and 0.44 / 0.60 on the VL preamp (30 and 28 seeds) at tt / ss_cold, against 0.0233, with the VL preamp's g reaching 5.0 at tt and 5.8 at ss_cold. Each drawn block passes its own configuration (zero DRC errors in KLayout and Magic, LVS match) with its row on the extracted layout:
 
 | block | size | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | opamp | 75.5 x 51.2 um | phase margin, at least 55 deg | 65.1 | 71.4 | 57.5 |
 | comparator | 91.6 x 72.0 um | flips at a 100 mV SUM kick, at most 0 | 0 | 0 | 0 |
 | intcap | 109.9 x 51.5 um | capacitance, 8.5 to 11.5 pF | 10.08 | 11.31 | 8.91 |
-| switches | 71.0 x 60.9 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
+| switches | 71.0 x 75.0 um | on-resistance to VDD, at most 25 Ohm | 18.0 | 20.6 | 16.2 |
 
-Everything still open is in `signoff/pending`, which CI prints. The recorded runs outside CI are in `doc/records.md`, among them the intercept and the 20 kOhm ratio over 30 seeds, which convert on every seed and spread with g: at the two crossings 7 and 9 of the 30 seeds read the 20 kOhm ratio beyond 1.5 % (worst +1.88 and -2.23 %, extracted, at commit eaad0ee), a miss that the nominal ratio row does not show and that the pending list keeps open. The design failures, the attempts at the intercept and at the spread of g, and the comparator with gain from VO that was drawn, extracted and not kept are in `doc/design_notes.md`. The findings of the design reviews, each with its fix or the reason for none and the run that covers it, are in `doc/design_review.rst`.
+Everything still open is in `signoff/pending`, which CI prints. The intercept misses wherever the passives do not follow the transistors, at either supply: at the three crossings above, at ss, 1.89 V, 0 C with low R and C (+3.24 ns) and at ff, 1.71 V, 70 C with nominal R and C (-4.85 ns), while at ss_cold and ff_hot with the supply crossed it meets (-0.33 and -2.53 ns; records, supply crossings). The recorded runs outside CI are in `doc/records.md`. Over signoff's fixed mismatch seeds on the present comparator the 20 kOhm ratio reads beyond the 1.5 % of the specification on seed 24 at ss_cold (-1.61 %), out of 16 seeds at tt (worst -0.58 %), 30 at ss_cold (worst -1.61 %) and 8 at each crossing of passives (worst +1.37 % and -1.22 %), extracted (records, 20 kOhm ratio over mismatch, on commit b52ee43). So dies beyond 1.5 % occur at the slow corner of the specification, and so few seeds do not bound how many or how far, because the VL preamp's weight g has a long tail over mismatch (comp_weight in the whole CI run: g up to 5.0 at tt and 5.8 at ss_cold, and two of 30 seeds at ss_cold that never trip with SUM 10 mV below VCM). The ratio row itself is judged on the nominal die, and the spread over mismatch stays open in the pending list. The design failures, the attempts at the intercept and at the spread of g, and the comparator with gain from VO that was drawn, extracted and not kept are in `doc/design_notes.md`. The findings of the design reviews, each with its fix or the reason for none and the run that covers it, are in `doc/design_review.rst`.
 
 ## Use
 

@@ -66,61 +66,61 @@ The shunt capacitance across a resistor couples each drive step into SUM and sho
 
 ## Specification
 
-Every figure is from the whole CI run at commit eaad0ee on 2026-12-24, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. The two right-hand corners cross the passives against the transistors and are the project's own.
+Every figure is from the whole CI run at commit b52ee43 on 2026-12-25, with the op-amp, comparator, intcap and switches simulated from their extracted layouts and the bias and ladder as schematics, unless the source column says otherwise. In that run the intercept testbench ran past signoff's 30 minutes at every corner while other simulations shared the machine, so the intercept row is from `signoff sim signoff/ohmmeter.toml intercept` at the six corners on the same commit. The three right-hand corners cross the passives against the transistors, the last of them at the low supply, and are the project's own.
 
-| row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | source | status |
-|---|---|---|---|---|---|---|---|---|
-| ratio error, 20 kOhm | within 1.5 % | +0.01 % | +0.39 % | -0.31 % | +1.39 % | -1.12 % | transistors, extracted | met |
-| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.07 % | -0.15 % | +0.29 % | -0.31 % | transistors, extracted | met |
-| ratio error, 200 kOhm | within 1.5 % | +0.04 % | -0.02 % | +0.11 % | -0.16 % | +0.20 % | transistors, extracted | met |
-| conversion, 60 kOhm against 100 kOhm | within 1.5 % | -0.03 % | +0.06 % | -0.11 % | +0.21 % | -0.22 % | transistors, extracted | met |
-| intercept of period against R | within 3 ns | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns | transistors, extracted | missed at the crossings |
-| op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | extracted op-amp | met |
-| phase margin of the integrator loop | at least 55 deg | 80.1 deg | 79.8 deg | 73.1 deg | 66.9 deg | 85.1 deg | transistors, extracted | met |
-| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.62 us | 1.06 us | 3.73 us | 1.53 us | transistors, extracted | met |
-| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.92 us | 2.02 us | 4.86 us | transistors, extracted | met |
-| bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | bias schematic | met |
-| supply current, 20 kOhm | below 500 uA | 466 uA | | | | | transistors, extracted | met |
-| model against transistors, period at 50 kOhm | within 1 % | +0.22 % | +0.12 % | +0.29 % | +0.18 % | +0.21 % | model and transistors | met |
-| ratio noise of a 1 ms conversion (stretch) | below 0.02 % rms | 0.043 % | 0.040 % | 0.056 % | 0.037 % | 0.062 % | model, an estimate from .noise | missed |
-| counter testbench failures | 0 | 0 of 730 checks | | | | | RTL in Icarus | met |
-| unknown counter outputs after reset | 0 | 0 in 484 samples | | | | | RTL in Icarus | met |
-| setup slack at 32 MHz, slow and fast, 5 % derate | at least 0 | 4.37 ns | | | | | routed counter | met |
-| hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns | | | | | routed counter | met |
-| routing, antenna and electrical violations | 0 | 0 | | | | | routed counter | met |
+| row | limit | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | ff, 1.71 V, 70 C, high R and C | source | status |
+|---|---|---|---|---|---|---|---|---|---|
+| ratio error, 20 kOhm | within 1.5 % | +0.02 % | +0.17 % | -0.16 % | +1.14 % | -0.91 % | -1.15 % | transistors, extracted | met on the nominal die |
+| ratio error, 50 kOhm | within 1.5 % | -0.04 % | +0.01 % | -0.11 % | +0.26 % | -0.26 % | -0.34 % | transistors, extracted | met |
+| ratio error, 200 kOhm | within 1.5 % | +0.04 % | +0.00 % | +0.08 % | -0.13 % | +0.16 % | +0.20 % | transistors, extracted | met |
+| conversion, 60 kOhm against 100 kOhm | within 1.5 % | -0.02 % | +0.01 % | -0.08 % | +0.16 % | -0.18 % | -0.24 % | transistors, extracted | met |
+| intercept of period against R | within 3 ns | -0.54 ns | +0.53 ns | -1.38 ns | +5.01 ns | -5.40 ns | -7.38 ns | transistors, extracted, `signoff sim` | missed at the three crossings |
+| op-amp offset, 3 sigma of 30 seeds | below 6 mV | 3.83 mV | | | | | | extracted op-amp | met |
+| phase margin of the integrator loop | at least 55 deg | 80.1 deg | 79.8 deg | 73.2 deg | 66.9 deg | 85.1 deg | 83.8 deg | transistors, extracted | met |
+| first edge from VSS, 200 kOhm | within 10 us | 3.38 us | 4.63 us | 1.05 us | 3.73 us | 1.53 us | 1.38 us | transistors, extracted | met |
+| first edge from VDD, 200 kOhm | within 10 us | 2.85 us | 2.96 us | 3.96 us | 2.01 us | 4.91 us | 5.14 us | transistors, extracted | met |
+| bias settling | within 3 us | 0.06 us | 0.16 us | 0.005 us | 0.15 us | 0.005 us | 0.055 us | bias schematic | met |
+| supply current of the analog core, 20 kOhm | below 500 uA | 477 uA | | | | | | transistors, extracted | met |
+| model against transistors, period at 50 kOhm | within 1 % | +0.23 % | +0.13 % | +0.32 % | +0.17 % | +0.23 % | +0.15 % | model and transistors | met |
+| ratio noise of a 1 ms conversion (stretch) | below 0.02 % rms | 0.040 % | 0.039 % | 0.045 % | 0.037 % | 0.049 % | 0.055 % | model, an estimate from .noise | missed |
+| counter testbench failures | 0 | 0 of 730 checks | | | | | | RTL in Icarus | met |
+| unknown counter outputs after reset | 0 | 0 in 484 samples | | | | | | RTL in Icarus | met |
+| setup slack at 32 MHz, slow and fast, 5 % derate | at least 0 | 4.37 ns | | | | | | routed counter | met |
+| hold slack, slow and fast, 5 % derate | at least 0 | 0.16 ns | | | | | | routed counter | met |
+| routing, antenna and electrical violations | 0 | 0 | | | | | | routed counter | met |
 
-The intercept misses at the two crossings because the comparator's delay in the loop, 2.8 to 4.9 ns a crossing as the model reads it, is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the two crossings move delay and wu apart. The ratio error at 20 kOhm stays inside its limit there on the nominal die, but over 30 fixed seeds of mismatch 16 of 60 dies at the two crossings read it beyond 1.5 % (records, 20 kOhm ratio over mismatch), because the weight g spreads with mismatch. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 847 cells on a die of 148.9 x 148.9 um.
+The intercept misses wherever the passives do not follow the transistors, at either supply: at the three crossings in the table, at ss, 1.89 V, 0 C with low R and C (+3.24 ns) and at ff, 1.71 V, 70 C with nominal R and C (-4.85 ns), while at ss_cold and ff_hot with the supply crossed it meets (-0.33 and -2.53 ns; records, supply crossings). The comparator's delay in the loop, 2.7 to 4.9 ns a crossing as the model reads it, is cancelled by a fixed weight g of about 3 against the op-amp's 1/wu, and the passives and the supply move delay and wu apart. The ratio rows are judged on the nominal die. Over signoff's fixed mismatch seeds, dies read the 20 kOhm ratio beyond 1.5 % at the slow corner of the specification (seed 24 at ss_cold, -1.61 %; error budget below), because the VL preamp's weight g has a long tail over mismatch, and those 8 to 30 seeds a corner do not bound how many dies fall beyond it or how far. The counter is timed at the ss_100C_1v60 and ff_n40C_1v95 libraries of sky130_fd_sc_hd, which bound the supply and temperature range, with the routed parasitics scaled by 1.1 and 0.9. The routed counter has 847 cells on a die of 148.9 x 148.9 um.
 
-The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at any corner. Its worst points are all at 20 kOhm: +0.18 / +0.40 / +1.49 / -0.94 % at tt / ss_cold / ss_cold with low R and C / ff_hot with high R and C. At ff_hot the worst is -0.15 % near 25 kOhm (model testbench in the same run). The model's intercept through 20 and 50 kOhm lies within 0.28 to 0.83 ns of the transistor loop's at the five corners (the model_intercept row), so the model's range reads what the circuit would.
+The model gives the conversion error over the whole sensor range at every corner (conversion curve below). It lists no point beyond 1.5 % at any corner. Its worst points are all at 20 kOhm: +0.22 / +0.16 / +0.11 / +1.19 / -0.66 / -1.23 % at tt / ss_cold / ff_hot / ss_cold with low R and C / ff_hot with high R and C / ff at 1.71 V with high R and C (model testbench in the same run). The model's intercept through 20 and 50 kOhm lies within 1 ns of the transistor loop's at ss_cold and at the crossings of passives at ss and at the low supply (+0.08, +0.24 and -0.45 ns), and reads +1.15 / +1.03 / +1.26 ns from it at tt / ff_hot / ff_hot with high R and C, which misses the model_intercept row there; there the model's 20 kOhm point reads 0.20 / 0.27 / 0.25 % of reading above the loop's ratio20k.
 
 ## Error budget
 
-The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at 50 kOhm at each corner, from the block simulations of the model testbench in the whole CI run at commit eaad0ee. The extracted blocks are used there as in the loop.
+The budget is for the 20 kOhm ratio, where a fixed time per period weighs most, about 0.2 % of reading per ns. Terms that scale both periods alike (supply, capacitance, window, static trip offsets) cancel and are not listed. The fixed times per period are the model's terms at 50 kOhm at each corner, from the block simulations of the model testbench in the whole CI run at commit b52ee43. The extracted blocks are used there as in the loop.
 
-| term per period, at 50 kOhm | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C |
-|---|---|---|---|---|---|
-| switch on-resistance, 2 Rsw C | +0.34 ns | +0.44 ns | +0.27 ns | +0.34 ns | +0.34 ns |
-| comparator delay in the loop, both crossings | +14.15 ns | +18.88 ns | +11.37 ns | +18.94 ns | +11.24 ns |
-| ride of the VCM tap | -2.58 ns | -2.92 ns | -2.18 ns | -2.28 ns | -2.82 ns |
-| op-amp with the SUM load, less the weight g | -12.16 ns | -15.44 ns | -10.88 ns | -11.02 ns | -15.04 ns |
-| sum of the fixed terms at 50 kOhm | -0.25 ns | +0.95 ns | -1.43 ns | +6.99 ns | -6.29 ns |
-| intercept of the model, least squares over the intercept testbench's four resistances | +0.30 ns | +1.64 ns | -1.00 ns | +6.41 ns | -5.56 ns |
-| intercept of the transistor loop, same fit (intercept row) | -0.63 ns | +1.93 ns | -2.09 ns | +6.00 ns | -6.43 ns |
-| intercept through 20 and 50 kOhm, model less transistor loop | +0.83 ns | +0.28 ns | +0.49 ns | +0.59 ns | +0.50 ns |
+| term per period, at 50 kOhm | tt | ss_cold | ff_hot | ss_cold, low R and C | ff_hot, high R and C | ff, 1.71 V, high R and C |
+|---|---|---|---|---|---|---|
+| switch on-resistance, 2 Rsw C | +0.34 ns | +0.44 ns | +0.27 ns | +0.34 ns | +0.35 ns | +0.41 ns |
+| comparator delay in the loop, both crossings | +13.95 ns | +18.80 ns | +11.24 ns | +18.67 ns | +11.11 ns | +12.15 ns |
+| ride of the VCM tap | -2.57 ns | -2.92 ns | -2.16 ns | -2.27 ns | -2.82 ns | -2.99 ns |
+| op-amp with the SUM load, less the weight g | -11.78 ns | -16.81 ns | -9.72 ns | -12.11 ns | -13.56 ns | -17.88 ns |
+| sum of the fixed terms at 50 kOhm | -0.06 ns | -0.49 ns | -0.37 ns | +4.64 ns | -4.92 ns | -8.30 ns |
+| intercept of the model, least squares over the intercept testbench's four resistances | +0.49 ns | +0.19 ns | +0.03 ns | +5.05 ns | -4.21 ns | -7.58 ns |
+| intercept of the transistor loop, same fit (intercept row, `signoff sim`) | -0.54 ns | +0.53 ns | -1.38 ns | +5.01 ns | -5.40 ns | -7.38 ns | |
+| intercept through 20 and 50 kOhm, model less transistor loop | +1.15 ns | +0.08 ns | +1.03 ns | +0.24 ns | +1.26 ns | -0.45 ns |
 
-The model takes C, the switch resistances, the trip levels, the comparator's delay at each crossing with SUM riding on VCM as it does in the loop, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so beta of 0.66 to 0.71) from block simulations. The weight g is 2.86 to 2.90 on the VH preamp and 3.23 to 3.45 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The comparator's delay in the loop is 3.61 / 3.47 ns at the VH / VL crossing at tt, 4.86 / 4.58 ns at ss_cold and 2.88 / 2.80 ns at ff_hot; each crossing counts it about twice, as VO overshoots by the delay and the next ramp must undo it. The tap term is the ride of VCM through the comparator's wiring, which SUM follows (design notes, loop time at the reversal). The intercept testbench's least-squares line and the model's differ from the terms at 50 kOhm because the tap's ride depends on the ramp's length.
+The model takes C, the switch resistances, the trip levels, the comparator's delay at each crossing with SUM riding on VCM as it does in the loop, g of each preamp, the op-amp's wu with its real load and the SUM load (4.6 pF, so beta of 0.66 to 0.71) from block simulations. The weight g is 2.86 to 2.90 on the VH preamp and 3.22 to 3.55 on the VL preamp, and wu is 2.87e8 to 4.40e8 rad/s. The comparator's delay in the loop is 3.60 / 3.38 ns at the VH / VL crossing at tt, 4.87 / 4.53 ns at ss_cold, 2.88 / 2.74 ns at ff_hot and 3.00 / 3.08 ns at ff with 1.71 V; each crossing counts it about twice, as VO overshoots by the delay and the next ramp must undo it. The tap term is the ride of VCM through the comparator's wiring, which SUM follows (design notes, loop time at the reversal). The intercept testbench's least-squares line and the model's differ from the terms at 50 kOhm because the tap's ride depends on the ramp's length.
 
 | term of the 20 kOhm ratio | figure | source |
 |---|---|---|
-| residual intercept | -0.31 to +0.39 % at the three corners, -1.12 and +1.39 % at the crossings | ratio20k, whole CI run at commit eaad0ee, extracted |
-| spread over mismatch, 30 fixed seeds | sigma 0.36 / 0.45 / 0.47 / 0.44 % at tt / ss_cold and the two crossings; 7 and 9 of 30 seeds beyond 1.5 % at the crossings (worst +1.88 and -2.23 %), none at tt and ss_cold | records, 20 kOhm ratio over mismatch, commit eaad0ee, extracted |
-| channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels |
+| residual intercept | -0.16 to +0.17 % at the three corners of the specification, +1.14, -0.91 and -1.15 % at the three crossings | ratio20k, whole CI run at commit b52ee43, extracted |
+| spread over mismatch | beyond 1.5 %: seed 24 at ss_cold (-1.61 %), out of 16 seeds at tt (worst -0.58 %), 30 at ss_cold (worst -1.61 %) and 8 at each crossing of passives (worst +1.37 % and -1.22 %); sigma 0.23 % at tt and 0.55 % at ss_cold; the VL preamp's weight g has a long tail over mismatch (comp_weight in the whole CI run: g up to 5.0 at tt and 5.8 at ss_cold, and two of 30 seeds at ss_cold that never trip with SUM 10 mV below VCM), which these seeds do not bound | records, 20 kOhm ratio over mismatch, on commit b52ee43, extracted |
+| channel mismatch of switches and leakage | +0.006 to +0.007 % with 100 kOhm on both inputs | records, equal channels, on the switches before the parking interlock |
 | shunt-capacitance difference at its 0.025 pF limit | 0.5 % | records, shunt-capacitance mismatch |
 | simulator accuracy, half the tolerance and step | 0.002 % | records, half step |
 | counter quantization, one clock at each end of two 0.5 ms gates | 0.013 % at most | calculation |
-| noise of one conversion | 0.037 to 0.062 % rms | model, an estimate |
+| noise of one conversion | 0.037 to 0.055 % rms | model, an estimate |
 
-The noise line is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model testbench takes the decision noise of each preamp and the noise density on SUM from .noise at the operating point of each crossing, and treats every crossing's error as staying in the later edges. It misses the stretch target of 0.02 %, mostly from the preamps, whose gain from VO of 0.90 / 0.52 at tt (VH / VL preamp, comp_delay, extracted comparator) leaves 2.7 / 4.1 mV rms referred to VO. The kit's res_high_po gives exactly 4kTR in .noise (a lone resistor in the same testbench), so the ladder's and the bias's poly resistors are not silent.
+The noise line is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model testbench takes the decision noise of each preamp and the noise density on SUM from .noise at the operating point of each crossing, and treats every crossing's error as staying in the later edges. It misses the stretch target of 0.02 %, mostly from the preamps, whose gain from VO of 0.90 / 0.61 at tt (VH / VL preamp, comp_delay, extracted comparator) leaves 2.7 / 3.7 mV rms referred to VO. The kit's res_high_po gives exactly 4kTR in .noise (a lone resistor in the same testbench), so the ladder's and the bias's poly resistors are not silent.
 
 ## Supply current
 
@@ -128,41 +128,41 @@ The noise line is an estimate, because ngspice has no periodic noise analysis an
 |---|---|---|
 | bias, its 10 uA outputs included | 30.1 uA | bias testbench, schematic |
 | op-amp | 167.4 uA, mean of 30 seeds | offset testbench, extracted op-amp |
-| comparator, idle | 230.5 uA | comp_thresholds testbench, extracted comparator |
-| ladder, switches and resistor drive | 38 uA, the remainder | |
-| whole chip, 20 kOhm selected | 466 uA | supply testbench, extracted blocks |
+| comparator, idle | 238.6 uA | comp_thresholds testbench, extracted comparator |
+| ladder, switches and resistor drive | 41 uA, the remainder | |
+| analog core (ohmmeter), 20 kOhm selected | 477 uA | supply testbench, extracted blocks |
 
-All figures are from the whole CI run at commit eaad0ee. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA. The revised fixed-time plan (design review) aims the chip at 450 uA at tt with about 210 uA for the comparator. The count-ratio comparator kept here draws 230.5 uA idle, so that target stays open in the pending list.
+The counter's current is not included and was not simulated. All figures are from the whole CI run at commit b52ee43. Only the last line is a row of the specification. The resistor drive alone is about 22.5 uA at 20 kOhm ((VDD/2)/R for half of each period). With EN low the bias draws 0.02 nA and the comparator 0.02 uA. The revised fixed-time plan (design review) aims the analog core at 450 uA at tt with about 210 uA for the comparator. The count-ratio comparator kept here draws 238.6 uA idle, so that target stays open in the pending list.
 
 ## Curves
 
 ![Ratio error against sensor resistance](img/ratio_error.png)
 
-The ratio error at the five corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit eaad0ee. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
+The ratio error at the six corners. The points are the transistor loop (ratio and conversion testbenches) and the lines the model over 20 to 200 kOhm, both from the whole CI run at commit b52ee43. The error grows toward 20 kOhm because a fixed time per period weighs most on the shortest period.
 
 ![Conversion error over the sensor range](img/conversion_range.png)
 
-The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor (whole CI run at commit eaad0ee, model).
+The model's ratio error over the sensor range, drawn against the temperature of a 100 kOhm, B = 3950 K thermistor, at the six corners (whole CI run at commit b52ee43, model).
 
 ![Period against resistance](img/period_residual.png)
 
-The period less the fitted slope times R, at the four resistances of the intercept testbench (whole CI run at commit eaad0ee, extracted). A flat line is a linear period, and its level is the intercept.
+The period less the fitted slope times R, at the four resistances of the intercept testbench at the six corners (`signoff sim signoff/ohmmeter.toml intercept` at commit b52ee43, extracted). A flat line is a linear period, and its level is the intercept.
 
 ![Decision-stage thresholds](img/thresholds.png)
 
-The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit eaad0ee, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.273 / -0.039 / -0.801 V at tt / ss_cold / ff_hot.
+The decision stage's output against its input on slow rising and falling VO ramps (comp_thresholds, whole CI run at commit b52ee43, extracted comparator). The stage trips on a rising input below the level at which it trips on a falling one, which is the inverted (proteretic) window: -0.271 / -0.039 / -0.769 V at tt / ss_cold / ff_hot.
 
 ![Loop waveform](img/loop_waveform.png)
 
-VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (`make record-waveform` at commit eaad0ee, extracted). SUM steps by about 40 mV at each reversal, mostly the drive step coupled through the resistor's shunt capacitance, and settles within 10 ns.
+VO, SUM, POL and the sensor's drive pin in the 20 kOhm loop at tt (`make record-waveform` on commit b52ee43, extracted). SUM steps by about 40 mV at each reversal, mostly the drive step coupled through the resistor's shunt capacitance, and settles within 10 ns.
 
 ![Layout of the op-amp](img/layout_opamp.png)
 ![Layout of the comparator](img/layout_comparator.png)
 ![Layout of the switches](img/layout_switches.png)
 ![Layout of the integrating capacitor](img/layout_intcap.png)
 
-The four drawn blocks of the analog core, from build/gds by doc/layout_images.py: op-amp 75.5 x 51.2 um, comparator 91.6 x 72.0 um, switches 71.0 x 60.9 um, intcap 109.9 x 51.5 um. The bias and the ladder are not drawn.
+The four drawn blocks of the analog core, from build/gds by doc/layout_images.py: op-amp 75.5 x 51.2 um, comparator 91.6 x 72.0 um, switches 71.0 x 75.0 um, intcap 109.9 x 51.5 um, drawn at commit b52ee43. The bias and the ladder are not drawn.
 
 ![Layout of the counter](img/layout_counter.png)
 
-The counter after the stock OpenROAD flow on sky130hd, a die of 148.9 x 148.9 um (`make flow` in the whole CI run at commit eaad0ee).
+The counter after the stock OpenROAD flow on sky130hd, a die of 148.9 x 148.9 um (`make flow` in the whole CI run at commit b52ee43).

@@ -126,7 +126,7 @@ The rows weight_mismatch_high and weight_mismatch_low hold sigma of g over 30 se
 
 A diagnostic netlist with loads, mirrors and inverters at four times their width and length still read 0.125 (VH) and 0.072 (VL) at tt, and the tail-count ratio alone is estimated at 0.013 to 0.033. Holding sigma of g at 0.0233 needs the trip within about 15 mV of the VO pair's balance, which these unit devices cannot give without cancelling the preamp's offset or a wider linear range in the VO pair. The rows stay missed and pending with the figures of the whole run.
 
-- **Ratio beyond the specification on mismatched dies at the crossings.** Over the same 30 fixed seeds, the 20 kOhm ratio reads beyond 1.5 % on 7 seeds at ss_cold with low R and C (worst +1.88 %) and 9 at ff_hot with high R and C (worst -2.23 %), and on none at tt and ss_cold (`make record-ratio-mismatch` at commit eaad0ee, extracted; records). Cause: the nominal ratio at the crossings is +1.39 and -1.12 %, and the spread of g moves each seed's intercept by 2.4 to 2.7 ns at one sigma there, at 0.15 to 0.19 % a ns. The ratio row judges the nominal die only, so CI shows it as met. Fix: none kept. It needs the spread of g (rows above) and the crossings' nominal intercept brought in together; the degenerated pairs of the comparator with gain from VO halved the VH preamp's spread at tt and the VL preamp's at ss_cold but left 0.85 on the VL preamp at tt (below), and that comparator was not kept.
+- **Ratio beyond the specification on mismatched dies at the crossings.** On the comparator before the VL preamp change, over 30 fixed seeds, the 20 kOhm ratio read beyond 1.5 % on 7 seeds at ss_cold with low R and C (worst +1.88 %) and 9 at ff_hot with high R and C (worst -2.23 %), and on none at tt and ss_cold (`make record-ratio-mismatch` at commit eaad0ee, extracted). Cause: the nominal ratio at the crossings was +1.39 and -1.12 %, and the spread of g moved each seed's intercept by 2.4 to 2.7 ns at one sigma there, at 0.15 to 0.19 % a ns. The ratio row judges the nominal die only, so CI showed it as met. The VL preamp change (below) brought the crossings' nominal ratio to +1.14 and -0.91 %, and on the present comparator the 20 kOhm ratio reads beyond 1.5 % on seed 24 at ss_cold (-1.61 %), out of 16 seeds at tt, 30 at ss_cold and 8 at each crossing (records). Fix: none kept for the spread itself. The VL preamp's g still has a long tail over mismatch (comp_weight), which these seeds do not bound; it needs the spread of g (rows above) brought in, and the degenerated pairs of the comparator with gain from VO halved the VH preamp's spread at tt and the VL preamp's at ss_cold but left 0.85 on the VL preamp at tt (below), and that comparator was not kept.
 
 ## Comparator layout, first drawing not kept
 

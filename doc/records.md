@@ -1,23 +1,23 @@
 # Recorded runs
 
-These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another (the cells have not changed since, and of the layout only the switches, whose rail gates were strapped at both ends later, which moves switch_ron's POL delay by about 2 ps an edge with capacitance only), with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Each heading names its target, and `make -k records` runs them all, going on past a record whose testbench misses its row (signoff sim then exits non-zero).
+These runs are too long for CI or belong to a review finding, so they are make targets whose results are kept here. Each was run on 2026-12-23 at commit ade816e unless its section names another, with the op-amp, comparator, intcap and switches simulated from their extracted layouts (capacitance only) and the bias and ladder as schematics. Three changes came after most of them: the switches' rail gates were strapped at both ends (about 2 ps of POL delay an edge), the switches park the deselected pin through an interlock with slow gate ramps (commit 3003c37), and the comparator's VL preamp has its VO pair's wells on VDD and seven SUM units a side (commit b52ee43). Only the sections run on the circuits and layout of commit b52ee43 are on the present design; the others were not run again, and their figures are those of the design named in them. Each heading names its target, and `make -k records` runs them all, going on past a record whose testbench misses its row (signoff sim then exits non-zero).
 
 ## Intercept over mismatch (`make record-intercept-mismatch`)
 
-The intercept testbench over 30 fixed seeds at tt and at ss_cold. The nominal intercept is -0.56 ns at tt and +1.87 ns at ss_cold (single runs on the same commit).
+The intercept testbench over 30 fixed seeds at tt and at ss_cold, on the comparator before the VL preamp change; it was not run again on the present comparator, whose VL preamp's g has a longer tail over mismatch (20 kOhm ratio over mismatch, below). The nominal intercept was -0.56 ns at tt and +1.87 ns at ss_cold (single runs on the same commit).
 
 | corner | seeds that convert | largest departure from a straight line | intercept, mean and sigma | intercept, range | slope range |
 |---|---|---|---|---|---|
 | tt | 30 of 30 | 0.24 % | -1.67 ns, 2.00 ns | -7.6 to +1.6 ns | 17.1 to 23.0 ns/kOhm |
 | ss_cold | 30 of 30 | 0.32 % | +0.17 ns, 3.08 ns | -8.2 to +4.5 ns | 20.3 to 27.4 ns/kOhm |
 
-Every seed now converts with a period linear in R, where the comparator before the longer loads and mirrors lost its window on 9 seeds at tt and 14 at ss_cold. The intercept still spreads with the weight g over mismatch, by about 6 ns at tt and 9 ns at ss_cold at 3 sigma. The slope spreads with the trip levels, which cancel in the ratio.
+On that comparator every seed converted with a period linear in R, where the comparator before the longer loads and mirrors lost its window on 9 seeds at tt and 14 at ss_cold. The intercept still spread with the weight g over mismatch, by about 6 ns at tt and 9 ns at ss_cold at 3 sigma. The slope spreads with the trip levels, which cancel in the ratio.
 
 The mean shift from the nominal intercept plus 3 sigma is 1.11 + 6.00 = 7.1 ns at tt and 1.70 + 9.24 = 10.9 ns at ss_cold, against the 2.0 ns that the error budget allows it. The two crossings and each seed's 20 kOhm ratio are the next two records.
 
 ## Intercept over mismatch at the crossings (`make record-intercept-mismatch-crossings`)
 
-The intercept testbench over the same 30 fixed seeds at the two crossings of passives against transistors, run at commit eaad0ee on 2026-12-24 with `signoff sim -j 7` (the target's command on 7 cores), the four drawn blocks extracted. The nominal intercept is +6.00 ns at ss_cold with low R and C and -6.43 ns at ff_hot with high R and C (single runs in the same record, as in the whole CI run at that commit).
+The intercept testbench over the same 30 fixed seeds at the two crossings of passives against transistors, run at commit eaad0ee on 2026-12-24, on the comparator before the VL preamp change and not run again since with `signoff sim -j 7` (the target's command on 7 cores), the four drawn blocks extracted. The nominal intercept is +6.00 ns at ss_cold with low R and C and -6.43 ns at ff_hot with high R and C (single runs in the same record, as in the whole CI run at that commit).
 
 | corner | seeds that convert | largest departure from a straight line | intercept, mean and sigma | intercept, range | slope range | mean shift plus 3 sigma |
 |---|---|---|---|---|---|---|
@@ -28,50 +28,49 @@ Both miss the 2.0 ns by a factor of four, as at tt and ss_cold: the spread is th
 
 ## 20 kOhm ratio over mismatch (`make record-ratio-mismatch`)
 
-The ratio20k testbench over the same 30 fixed seeds at tt, ss_cold and both crossings, run at commit eaad0ee on 2026-12-24 with `signoff sim -j 7`, the four drawn blocks extracted. The seeds are signoff's fixed draws, numbered as in the record above, and at the crossings a seed's ratio error follows its intercept there with a correlation of 0.98 and 0.92 and a slope of 0.19 and 0.15 % a ns, as one die's figures would.
+The ratio20k testbench over signoff's fixed mismatch seeds, run on the circuits and layout of commit b52ee43 on 2026-12-25 with the four drawn blocks extracted. The target's command was run with the first 8 of its 30 seeds at its four corners (`signoff sim -j 8 signoff/ohmmeter.toml ratio20k --corner tt,ss_cold,ss_cold_low_rc,ff_hot_high_rc --samples 8`), and again with 16 seeds at tt and all 30 at ss_cold (`--corner tt --samples 16` and `--corner ss_cold --samples 30`, `-j 4` each), which repeat seeds 1 to 8 to the last digit. The whole target, 30 seeds at four corners, has not been run on the present comparator. A seed is one draw of every device's mismatch, numbered as signoff numbers them.
 
-| corner | nominal | mean and sigma over 30 seeds | range | seeds beyond 1.5 % | seeds beyond 1.0 % |
-|---|---|---|---|---|---|
-| tt | +0.01 % | -0.17 %, 0.36 % | -1.04 to +0.49 % | none | 1 (seed 1) |
-| ss_cold | +0.39 % | +0.13 %, 0.45 % | -0.87 to +0.82 % | none | none |
-| ss_cold, low R and C | +1.39 % | +1.12 %, 0.47 % | +0.03 to +1.88 % | 7 (seeds 6, 9, 14, 16, 19, 28, 30) | 19 |
-| ff_hot, high R and C | -1.12 % | -1.27 %, 0.44 % | -2.23 to -0.46 % | 9 (seeds 1, 4, 5, 7, 12, 17, 23, 24, 29) | 20 |
-
-At tt and ss_cold every seed is inside the 1.5 % of the specification. At the crossings 16 of 60 seeds are beyond it, worst +1.88 % (seed 28) and -2.23 % (seed 1): the nominal ratio there sits near the limit, and the spread of g over mismatch moves it by 0.45 % at one sigma. The ratio row of the specification is judged on the nominal die only, so signoff shows it as met; this record is where the die-to-die miss shows, and the pending list keeps it open. Each seed's figures, with misses beyond 1.5 % in bold:
-
-| seed | ratio20k, tt | ss_cold | ss_cold, low R and C | ff_hot, high R and C | intercept, ss_cold, low R and C | ff_hot, high R and C |
+| corner and seeds | nominal | seeds that convert | mean and sigma | range | seeds beyond 1.5 % | seeds beyond 1.0 % |
 |---|---|---|---|---|---|---|
-| 1 | -1.04 % | -0.87 % | +0.03 % | **-2.23 %** | -1.72 ns | -14.71 ns |
-| 2 | +0.09 % | +0.38 % | +1.32 % | -0.89 % | +5.48 ns | -5.57 ns |
-| 3 | -0.10 % | +0.31 % | +1.33 % | -1.34 % | +5.71 ns | -7.52 ns |
-| 4 | -0.59 % | -0.11 % | +0.81 % | **-1.90 %** | +3.07 ns | -12.28 ns |
-| 5 | -0.88 % | -0.66 % | +0.56 % | **-1.97 %** | +2.92 ns | -8.86 ns |
-| 6 | +0.23 % | +0.77 % | **+1.84 %** | -0.80 % | +7.77 ns | -4.26 ns |
-| 7 | -0.75 % | -0.80 % | +0.05 % | **-1.87 %** | -1.58 ns | -12.48 ns |
-| 8 | -0.20 % | +0.03 % | +0.99 % | -1.42 % | +4.40 ns | -7.83 ns |
-| 9 | +0.05 % | +0.44 % | **+1.53 %** | -0.96 % | +6.60 ns | -5.59 ns |
-| 10 | +0.10 % | +0.45 % | +1.49 % | -0.89 % | +6.48 ns | -5.05 ns |
-| 11 | -0.34 % | -0.18 % | +0.63 % | -1.38 % | +2.23 ns | -9.35 ns |
-| 12 | -0.39 % | -0.10 % | +1.08 % | **-1.56 %** | +4.90 ns | -6.80 ns |
-| 13 | -0.17 % | +0.15 % | +1.07 % | -1.35 % | +4.58 ns | -8.44 ns |
-| 14 | +0.09 % | +0.54 % | **+1.53 %** | -1.07 % | +6.72 ns | -5.89 ns |
-| 15 | +0.02 % | +0.31 % | +1.17 % | -0.94 % | +5.10 ns | -6.40 ns |
-| 16 | +0.23 % | +0.54 % | **+1.60 %** | -0.66 % | +6.59 ns | -3.69 ns |
-| 17 | -0.54 % | -0.36 % | +0.75 % | **-1.78 %** | +3.68 ns | -8.32 ns |
-| 18 | -0.04 % | +0.27 % | +1.17 % | -1.14 % | +5.15 ns | -7.60 ns |
-| 19 | +0.13 % | +0.57 % | **+1.56 %** | -1.00 % | +6.81 ns | -5.24 ns |
-| 20 | -0.04 % | +0.32 % | +1.32 % | -1.23 % | +6.01 ns | -6.80 ns |
-| 21 | -0.31 % | -0.33 % | +0.63 % | -1.14 % | +1.70 ns | -7.66 ns |
-| 22 | +0.06 % | +0.46 % | +1.41 % | -1.10 % | +6.21 ns | -6.19 ns |
-| 23 | -0.51 % | -0.23 % | +0.75 % | **-1.82 %** | +3.23 ns | -10.17 ns |
-| 24 | -0.32 % | +0.10 % | +1.14 % | **-1.64 %** | +5.05 ns | -8.30 ns |
-| 25 | +0.04 % | +0.44 % | +1.37 % | -1.11 % | +6.03 ns | -6.33 ns |
-| 26 | +0.02 % | +0.19 % | +1.29 % | -0.77 % | +5.21 ns | -4.02 ns |
-| 27 | -0.20 % | +0.00 % | +0.91 % | -1.23 % | +3.99 ns | -7.36 ns |
-| 28 | +0.49 % | +0.82 % | **+1.88 %** | -0.46 % | +7.74 ns | -2.79 ns |
-| 29 | -0.51 % | -0.30 % | +0.77 % | **-1.72 %** | +3.18 ns | -9.19 ns |
-| 30 | +0.23 % | +0.68 % | **+1.67 %** | -0.75 % | +7.45 ns | -4.95 ns |
+| tt, seeds 1 to 16 | +0.02 % | 16 of 16 | -0.15 %, 0.23 % | -0.58 % to +0.18 % | none | none |
+| ss_cold, seeds 1 to 30 | +0.17 % | 30 of 30 | -0.12 %, 0.55 % | -1.61 % to +0.60 % | 1 (seed 24) | 3 (seeds 12, 24, 29) |
+| ss_cold, low R and C, seeds 1 to 8 | +1.14 % | 8 of 8 | +0.95 %, 0.39 % | +0.30 % to +1.37 % | none | 4 (seeds 1, 3, 7, 8) |
+| ff_hot, high R and C, seeds 1 to 8 | -0.91 % | 8 of 8 | -1.03 %, 0.17 % | -1.22 % to -0.80 % | none | 4 (seeds 2, 4, 5, 6) |
 
+Seed 24 at ss_cold (-1.61 %) reads beyond the 1.5 % of the specification. The seeds are few for the tail that the VL preamp's weight g has over mismatch: comp_weight in the whole CI run at the same commit, which simulates the comparator alone with its own draws, reads g of the VL preamp up to 5.0 at tt and 5.8 at ss_cold, and at ss_cold two of its 30 seeds never trip with SUM 10 mV below VCM. The ratio row of the specification is judged on the nominal die only, and the spread over mismatch stays open in the pending list. Each seed's figures:
+
+| seed | tt | ss_cold | ss_cold, low R and C | ff_hot, high R and C |
+|---|---|---|---|---|
+| 1 | +0.13 % | +0.40 % | +1.37 % | -0.80 % |
+| 2 | -0.22 % | -0.24 % | +0.81 % | -1.21 % |
+| 3 | +0.10 % | +0.33 % | +1.35 % | -0.84 % |
+| 4 | -0.21 % | -0.09 % | +0.90 % | -1.14 % |
+| 5 | -0.46 % | -0.68 % | +0.30 % | -1.16 % |
+| 6 | -0.50 % | -0.74 % | +0.53 % | -1.22 % |
+| 7 | -0.04 % | +0.10 % | +1.05 % | -0.98 % |
+| 8 | +0.04 % | +0.24 % | +1.24 % | -0.88 % |
+| 9 | -0.11 % | +0.07 % |  |  |
+| 10 | -0.58 % | -0.56 % |  |  |
+| 11 | -0.19 % | -0.37 % |  |  |
+| 12 | -0.39 % | -1.19 % |  |  |
+| 13 | +0.18 % | +0.43 % |  |  |
+| 14 | +0.07 % | +0.23 % |  |  |
+| 15 | -0.05 % | +0.24 % |  |  |
+| 16 | -0.15 % | -0.24 % |  |  |
+| 17 |  | +0.34 % |  |  |
+| 18 |  | -0.15 % |  |  |
+| 19 |  | +0.41 % |  |  |
+| 20 |  | -0.03 % |  |  |
+| 21 |  | -0.01 % |  |  |
+| 22 |  | +0.30 % |  |  |
+| 23 |  | -0.27 % |  |  |
+| 24 |  | **-1.61 %** |  |  |
+| 25 |  | -0.02 % |  |  |
+| 26 |  | -0.65 % |  |  |
+| 27 |  | +0.33 % |  |  |
+| 28 |  | +0.60 % |  |  |
+| 29 |  | -1.23 % |  |  |
+| 30 |  | +0.44 % |  |  |
 
 ## SUM load (`make record-sum-load`)
 
@@ -95,22 +94,26 @@ ratio20k at tt with reltol = 5e-5 and a 1 ns maximum step reads +0.038 %, agains
 
 ## Comparator delay (`make record-comp-delay`)
 
-comp_delay drives VO with ramps at the 20 kOhm and 200 kOhm slopes and times the current reversal in a 20 kOhm resistor on the extracted switches from the VO crossing of the static trip level. The fixed part is 1.83 / 3.05 / 1.15 ns on the VH edge and 1.65 / 2.81 / 1.03 ns on the VL edge at tt / ss_cold / ff_hot, and the comparator draws 220 / 197 / 266 uA. The budget of the plan is 0.65 ns at tt and 0.85 ns at ss_cold, which is not met (design notes). The same testbench in the whole CI run at commit eaad0ee (extracted comparator and switches) gives fixed parts of 1.84 / 3.05 / 1.16 ns (VH) and 1.65 / 2.81 / 1.02 ns (VL), a preamp gain from VO of 0.90 / 1.19 / 0.73 (VH) and 0.52 / 0.77 / 0.38 (VL), and a preamp lag on the 20 kOhm ramp of -1.14 / -1.04 / -1.15 ns (VH) and -1.32 / -1.19 / -1.27 ns (VL); a negative lag is a preamp output that reaches its slow-ramp level before VO reaches the matching level.
+comp_delay drives VO with ramps at the 20 kOhm and 200 kOhm slopes and times the current reversal in a 20 kOhm resistor on the extracted switches from the VO crossing of the static trip level. The fixed part is 1.83 / 3.05 / 1.15 ns on the VH edge and 1.65 / 2.81 / 1.03 ns on the VL edge at tt / ss_cold / ff_hot, and the comparator draws 220 / 197 / 266 uA. The budget of the plan is 0.65 ns at tt and 0.85 ns at ss_cold, which is not met (design notes). On the present design the same testbench in the whole CI run at commit b52ee43 (extracted comparator and switches) gives fixed parts of 1.83 / 3.05 / 1.15 ns (VH) and 1.55 / 2.68 / 1.00 ns (VL), a preamp gain from VO of 0.90 / 1.19 / 0.73 (VH) and 0.61 / 0.84 / 0.46 (VL), a preamp lag on the 20 kOhm ramp of -1.14 / -1.05 / -1.16 ns (VH) and -1.35 / -1.29 / -1.29 ns (VL), and a comparator current of 229 / 205 / 274 uA; a negative lag is a preamp output that reaches its slow-ramp level before VO reaches the matching level.
 
 ## Supply crossings (`make record-crossings`)
 
-| figure | ss_cold at 1.89 V | ff_hot at 1.71 V |
-|---|---|---|
-| ratio20k error | +0.18 % | -0.97 % |
-| phase margin | 85.9 deg | 71.8 deg |
-| loop modulus margin | 0.69 | 0.79 |
-| bias settling | 0.059 us | 0.067 us |
-| decision-stage window | -0.156 V | -0.648 V |
-| flips at a reversal | 0 | 0 |
-| odd 20 kOhm periods | 0 | 0 |
-| switch on-resistance, VDD / VSS | 17.6 / 14.4 Ohm | 18.3 / 18.1 Ohm |
+The supply against the corner's own direction, run on the circuits and layout of commit b52ee43 on 2026-12-25 with the four drawn blocks extracted: ss_cold and ss_cold with low R and C at 1.89 V, ff_hot (low R and C) at 1.71 V, and the intercept alone at ff, 1.71 V, 70 C with nominal R and C (the `sum_load` testbench of records/records.toml at its default 2 pF on SUM, which is the intercept testbench). ff, 1.71 V, 70 C with high R and C is a corner of the sign-off configuration itself.
 
-Every block works at both crossings, and every row that these testbenches carry is met there. The crossings of the passives against the transistors are corners of the sign-off configuration itself, so CI runs every row there.
+| figure | ss_cold at 1.89 V | ss_cold, low R and C, at 1.89 V | ff_hot at 1.71 V | ff, 1.71 V, 70 C, nominal R and C |
+|---|---|---|---|---|
+| intercept (limit 3 ns) | -0.33 ns | **+3.24 ns** | -2.53 ns | **-4.85 ns** |
+| ratio20k error | +0.01 % | +0.82 % | -0.38 % | |
+| phase margin | 85.9 deg | 73.6 deg | 71.8 deg | |
+| loop modulus margin | 0.69 | 0.78 | 0.79 | |
+| bias settling | 0.059 us | 0.052 us | 0.067 us | |
+| decision-stage window | -0.154 V | -0.154 V | -0.590 V | |
+| flips at a reversal | 0 | 0 | 0 | |
+| odd 20 kOhm periods | 0 | 0 | 0 | |
+| switch on-resistance, VDD / VSS | 17.6 / 14.4 Ohm | 17.6 / 14.4 Ohm | 18.3 / 18.1 Ohm | |
+| rail PMOS off to parking TG on | 45.8 ns | 45.8 ns | 40.8 ns | |
+
+The intercept misses, in bold, where the passives do not follow the transistors: at ss with low R and C and at ff with nominal R and C, as at the three crossings of the configuration. Where they follow, at ss_cold and ff_hot with the supply crossed, it meets, and every other row that these testbenches carry is met. The first `signoff sim` of the target exits non-zero on the intercept's miss, and the target runs the other two before it fails.
 
 ## Counter in the loop (`make record-counter-loop`)
 
@@ -125,7 +128,7 @@ The 60 kOhm reading lies within the quantization of a 2048-clock gate (about 0.0
 
 ## Loop waveform (`make record-waveform`)
 
-VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run at commit eaad0ee with the four drawn blocks extracted. The period there is 396.8 ns.
+VO, SUM, POL and DRVS over 2 us of the 20 kOhm loop at tt, for the datasheet, run on the circuits and layout of commit b52ee43 on 2026-12-25 with the four drawn blocks extracted. The period there is 398.3 ns.
 
 ## Gate resistance of the switches (`make record-switch-gate-resistance`)
 

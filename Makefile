@@ -78,10 +78,11 @@ record-faulty-sensor: venv layout
 record-half-step: venv layout
 	signoff sim records/half_step.toml ratio20k --corner tt --at step_max=1n --out $(OUT)/half_step
 
-# ff_hot_low_supply_high_rc is a corner of the configuration itself
 CROSSING_BENCHES := bias switch_ron comp_thresholds comp_kick stability ratio20k intercept
 
-# each of the three runs goes ahead when another misses a row, and the target fails if any did
+# the supply against each extreme corner's own direction (ff, 1.71 V with high R and C is a corner
+# of the configuration itself); each of the three runs goes ahead when another misses a row, and
+# the target fails if any did
 record-crossings: venv layout
 	@status=0; \
 	signoff sim -j $(JOBS) signoff/ohmmeter.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_low_rc --at vdd=1.89 --out $(OUT)/slow_cold_high_supply || status=1; \

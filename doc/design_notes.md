@@ -363,3 +363,4 @@ The time that the model missed is the comparator's own delay in the loop, which 
 
 - **Miller-capacitor fault not kept.** A smaller Miller capacitor in the op-amp's schematic and layout was tried as the fault that moves a model figure. At 9 x 9 um and 14 x 14 um, the strap drawn for the 19 x 19 um capacitor was left unconnected, the extracted op-amp had a floating net, and opamp_ac found no crossover. That is a layout slip and not a circuit slip, so the model fault is a bias output unit wired to the comparator instead. It halves the op-amp's wu in the model and fails ratio_20k.
 - **Op-amp current read with the bench divider.** The offset testbench's first supply figure was 617 uA at tt, because the 4 kOhm divider that sets INP draws 450 uA from the same source. The divider current and the 10 uA bench bias are now subtracted, which leaves 167 uA (mean of 30 seeds in the whole CI run at commit 8863016, extracted op-amp).
+- **Intercept testbench past the time-out under a shared load.** In the whole CI run at commit b52ee43 the intercept testbench ran past signoff's 30 minutes at all six corners while record runs shared the machine, and signoff left the row unmeasured. The same testbench finished in about 15 minutes a corner with about ten simulations on the 8 cores (`make record-crossings`). Cause: the load; the testbench runs its four resistances, 115 us of loop in all, in one deck, so it has the least room under the time-out. Its time on an idle machine was not measured. Fix: none to the testbench; the whole CI run is to be made on an otherwise idle machine, and the intercept figures of that commit come from `signoff sim` at the six corners.
